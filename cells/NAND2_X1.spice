@@ -1,0 +1,7 @@
+* NAND2_X1
+.subckt NAND2_X1 A B VGND VNB VPB VPWR Y
+XMNA net1 A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMNB Y B net1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.62 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.62 l=0.15
+.ends

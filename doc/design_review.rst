@@ -1,0 +1,299 @@
+Design review
+=============
+
+The plan of sutrack went through one design review before any design work.
+Every finding was shown with a failing case, and the plan was changed as the
+fix below says. The numbers come from scratch ngspice and OpenROAD runs on
+schematics or kit cells, not on sutrack layouts.
+
+The last column of each table names the test or run in this repository that
+covers a finding, or the release step that will cover it. This release is
+step 1.
+
+.. list-table:: Release steps
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Content
+   * - 1
+     - Row template, sizing study, INV_X1, NAND2_X1, AOI21_X1 and TAP_X1
+       through layout, with ``signoff run`` in CI
+   * - 2
+     - Characteriser, Liberty at tt and ss, Verilog for those cells
+   * - 3
+     - DFF_TG_X1 with its sequential arcs and the capture bench
+   * - 4
+     - DFF_SP18_X1 with its sizing
+   * - 5
+     - FILL_X1 and the routed block, with the clock-net comparison against
+       sky130_fd_sc_hs
+   * - 6
+     - Datasheets against the kit's cells
+   * - 7
+     - Minimum-supply search
+   * - 8
+     - Rest of the core, with the clock tree
+   * - 9
+     - ff, sf and fs corners behind ``make lib-all``
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Committed views could not be compared with rebuilt ones
+     - ``make test`` rebuilt lef/, lib/ and verilog/ in place before
+       ``signoff run``, so ``[[rebuilt]]`` compared a file with itself or
+       with a copy made in the same run. A LEF left stale by a ``.mag`` edit
+       passed.
+     - High
+     - Generators write only under build/. ``make commit-views`` copies the
+       built views into the committed folders and is never run by CI.
+       ``[[rebuilt]]`` compares the committed views with build/.
+     - ``[[rebuilt]]`` of lef/ against build/lef in the sign-off
+       configuration. A run on a scratch clone edits a ``.mag`` file
+       without ``make commit-views`` and then runs
+       ``signoff run --only rebuilt``, which must fail. Run once during
+       release step 1; see the closing note of that step.
+   * - R2. Clock energy and clock-pin capacitance cancelled over a cycle
+     - With an ideal CLK source, the net charge over a cycle and the
+       integral of v times i are both near zero. DFF_SP18_X1, whose six
+       clock-loaded gates hang on CLK, showed a clock-pin capacitance of
+       -0.02 fF and an energy ratio to DFF_TG_X1 of 0.12 with D at 1,
+       against 0.52 when the rising-edge charge is counted.
+     - Medium
+     - Clock-pin capacitance is ``(|Q_rise| + |Q_fall|) / (2 VDD)`` and
+       clock-pin energy is VDD times Q_rise. The power-delay product gets a
+       column that includes the CLK charge. The hand-calculation tests place
+       their capacitor on the CLK source, and the energy bench is
+       ``[[bench]] clock_energy`` behind the locked stretch row.
+     - Release step 3 (DFF_TG_X1 bench and tests) and release step 6
+       (datasheets)
+   * - R3. OpenSTA's clock power was zero without a tree and misleading
+       with one
+     - Two sky130_fd_sc_hd__dfxtp_1 on a clock driven from a port gave a
+       clock power of 0 W, with their clock energy booked as sequential
+       power, and ``report_net`` rounded a pin to 0.00 pF.
+     - Medium
+     - Clock-net power is the reported capacitance times VDD squared times
+       f, and the flip-flops' clock power is a separate column. Both
+       libraries get the same clock-tree treatment, and the report uses
+       ``report_net -digits 4``.
+     - Release step 5 (the report and its hand-sum test)
+   * - R4. The same RTL could not be mapped onto sky130_fd_sc_hs
+     - RTL that instantiates DFF_TG_X1 or TIEHI_X1 stops Yosys on
+       sky130_fd_sc_hs, because the module is not part of the design.
+     - High
+     - The RTL names no library cell. ``dfflibmap -dont_use`` picks the
+       flip-flop of each module and ``hilomap`` maps constants. A forced
+       cell is placed in a sutrack-only wrapper, which the sky130_fd_sc_hs
+       run replaces with a behavioural twin.
+     - Release step 5 (``make compare`` builds both)
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5. The DFF_SP18_X1 race was sized for a fast clock edge at full
+       supply only
+     - With M3 and M4 at three times the base width, sf at 25 C and 1.8 V
+       kept Q high with a 1.5 ns clock edge, and sf at -40 C failed below
+       1.35 V at 100 kHz. No width tried passed sf, -40 C and 0.8 V at
+       2 MHz, while tt and ss pass, so CI alone never shows the failure.
+     - High
+     - The sizing case is the race at a 1.5 ns clock edge, in all five
+       corners, at -40 C and 125 C, and at every supply step of the
+       minimum-supply search. Where no width closes it, the CLK
+       max_transition is capped and doc/vmin.rst states that the race sets
+       the minimum supply. A race-free 18-transistor arrangement may replace
+       the netlist.
+     - Release step 4
+   * - R6. ``make compare`` failed on RTL with library cells
+     - The same case as R4, found independently.
+     - High
+     - As R4.
+     - Release step 5
+   * - R7. The minimum-supply search accepted a lone pass
+     - At sf, -40 C and 100 kHz, a run with a 2.5 ns maximum time step
+       passed at 1.30 V and failed at 1.35 V. With a 0.25 ns step it failed
+       at 1.30 V.
+     - Medium
+     - The time step is limited to 10 ps across every edge, and a test
+       checks that halving it changes nothing. The two steps above the first
+       all-corner pass are run too and mark the temperature non-monotonic on
+       a failure. The tests include a pass, fail, pass corner in both
+       orders.
+     - Release step 7
+   * - R8. ff, sf and fs Liberty would be committed but never rebuilt
+     - Once ``make lib-all`` wrote into lib/, ``[[rebuilt]]`` found three
+       files without a rebuilt copy and sign-off failed.
+     - Medium
+     - ``make lib-all`` writes under build/ only, and ``[[rebuilt]]`` names
+       the tt and ss files.
+     - Release step 9
+   * - R9. The clock-net figure would read 20 times low once a tree exists
+     - With a tree, the net on the clk port carries one buffer input (about
+       3 to 5 fF) instead of about 96 fF of flip-flop pins.
+     - Medium
+     - Every net from the port to the clock pins is summed, with buffer
+       inputs counted as pins. The sink count must equal the flip-flop
+       count, tree-buffer power is included, and the test uses a block with
+       a tree.
+     - Release step 8
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10. The minimum-supply point had no place in the CI budget
+     - One temperature for three flip-flops at -40 C took 11 to 21 minutes
+       on two cores, when the stage budgets already added up to 58 of 60
+       minutes. A fault entry running ``make test-vmin`` would have paid it
+       again.
+     - Medium
+     - ``make test-vmin`` runs the synthetic tests only. CI runs one point
+       (both sutrack flip-flops, 125 C, 2 MHz) on its own budget line, and
+       the budget totals 47 minutes.
+     - Release step 7 (stage time printed by CI)
+   * - R11. The full search was hours long and could not resume
+     - About 7,000 runs took 7 to 16 CPU-hours and were lost whole on one
+       interruption. tt and ff at 125 C captured at the first step, which
+       would have been reported as a true minimum.
+     - Medium
+     - Each session writes its own result file, so make resumes. A session
+       starts two steps below the neighbouring answer only if that step
+       fails. A capture at the first step is reported as "0.30 or less",
+       with its test, and doc/vmin.rst gives the run count and time.
+     - Release step 7
+   * - R12. The sizing sweep would take 27 minutes on two cores
+     - 46,800 DC transfer curves at 0.057 s each.
+     - Low
+     - The inverter's input is tied to its output, so one VDD sweep per
+       width and temperature gives Vm. A scratch run needed about 3
+       CPU-minutes and put the least figure of merit near Wp = 0.6 um to
+       0.8 um.
+     - ``make sizing`` (study/sizing), which ties the inverter's input to
+       its output and sweeps VDD once per width and temperature. The CPU
+       time is recorded in doc/sizing.rst.
+   * - R13. Liberty time and memory held only with a 5 ps step and freed
+       plots
+     - A 1 ps step took the tt and ss Liberty to about 38 minutes on two
+       cores. A flip-flop session that kept its plots reached 6.4 GB, and
+       four at once went past 24 GiB.
+     - Low
+     - The maximum step is 5 ps, which moved clock-to-Q by 0.03 ps against
+       1 ps. Every measurement ends with ``destroy all``, and jobs run under
+       ``make -j N`` with N the number of cores.
+     - Release step 2 (time and peak memory printed)
+   * - R14. Tap spacing could be read as 28 um between taps in OpenROAD's
+       terms
+     - ``tapcell -distance 28`` places taps about 56 um apart in a row and
+       fails the kit's 15 um rule. ``tapcell -distance 14`` gives 27.84 um
+       with alternate rows staggered, which meets the rule through
+       neighbouring rows.
+     - Low
+     - The row template states ``tapcell -distance 14``.
+     - doc/template.rst, which states ``tapcell -distance 14``. The check
+       on a routed block (the tap rule of ``signoff``) comes with release
+       step 5.
+
+Cases from the second review
+----------------------------
+
+A second review read the plan and the specification and found the four cases
+below without simulation. All four hold for the plan as written, by
+reasoning. None has been simulated yet, because DFF_SP18_X1 and the
+minimum-supply search are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 32 18
+
+   * - Case
+     - Failing case
+     - Holds for the plan
+     - Rule
+     - Status
+   * - 1
+     - DFF_SP18_X1 is sized to just pass its race at sf and -40 C, without
+       mismatch. Mismatch that weakens M3 or M4, or strengthens M9, M10 or
+       M11, lets L1 discharge before L2 falls, and Q stays high with D low.
+       The locked capture and mismatch rows run only at tt and ss and the
+       CI minimum-supply point runs at 125 C, so nothing gates the worst
+       corner, and a later layout change that adds capacitance to L2 would
+       pass unseen.
+     - Yes, by reasoning
+     - The NAND stage of DFF_SP18_X1 (M3, M4) is sized on the extracted
+       netlist with mismatch samples at sf, -40 C and the slowest allowed
+       clock edge. That capture case runs in CI as a check of its own.
+     - Not built yet. Listed in signoff/pending as
+       ``review2:1:sp18_race_mismatch_sf_cold``.
+   * - 2
+     - With M3 and M4 at six times the base width and Q at 1, D falls while
+       CLK is high and CLK then falls slowly. L1 is held low only by M9,
+       M10 and M11 in series, so M6 and M7 can raise it while CLK is near
+       mid-rail. The wide M3 and M4 still take that level as high and pull
+       L2 low, M5 latches L1 high, M12 raises L3 and Q falls half a cycle
+       early. A bench that changes D only while CLK is low never excites
+       this.
+     - Yes, by reasoning
+     - The sizing case and the capture bench also change D both ways while
+       CLK is high, then apply the slowest falling edge, and require Q to
+       hold until the next rising edge.
+     - Not built yet. Listed in signoff/pending as
+       ``review2:2:sp18_falling_edge_race``.
+   * - 3
+     - Q is both the output and the feedback node of the slave. With Q at 0,
+       D at 1 and Q loaded to max_capacitance, M15 pulls L3 low at the
+       rising edge but Q rises slowly. If CLK falls before Q passes the
+       threshold of M14 and M16, M13 and M14 pull L3 high again and the
+       captured 1 is lost. Capturing 0 after 1 fails the same way through
+       M16. A pulse width measured at a light load is therefore too short,
+       and DFF_TG_X1, whose output inverter is outside the latch, gives no
+       warning.
+     - Yes, by reasoning
+     - The minimum high pulse width of DFF_SP18_X1 is measured with Q at
+       max_capacitance for both captured values, and that value is written
+       in the Liberty.
+     - Not built yet. Listed in signoff/pending as
+       ``review2:3:sp18_pulse_width_loaded``.
+   * - 4
+     - The lowest supply at which every corner passes and the highest of
+       the corners' single minima differ when a corner is non-monotonic.
+       If sf passes at 0.80 V, fails at 0.85 V and passes from 0.90 V, and
+       ss first passes at 0.85 V, the highest minimum is 0.85 V, where sf
+       fails, while the right answer is 0.90 V. Each session runs one corner
+       and cannot see where all corners pass, so a reduction of single
+       minima is the natural build and its tests would fix the wrong value.
+     - Yes, by reasoning
+     - Each session saves pass or fail for every supply step. The reported
+       value is the lowest step at which every corner passes, and the two
+       steps above it are run too, a failure there marking the temperature
+       non-monotonic. The reduction is tested with the example above in
+       both corner orders.
+     - Not built yet. Listed in signoff/pending as
+       ``review2:4:vmin_all_corners_step``.

@@ -1,0 +1,176 @@
+Row template
+============
+
+Every sutrack cell is drawn on one row template of 3.33 um height, in the
+manner of the high-speed rows of the PDK. Cells are hand-placed Magic layouts
+(``cells/CELL.mag``) in units of 5 nm. The numbers below are the only place
+where the template is stated.
+
+Site and rows
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Row height
+     - 3.33 um
+   * - Site
+     - ``sutrack``, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y (``lef/sutrack_site.lef``)
+   * - Cell width
+     - a whole number of sites, origin at the lower left corner
+   * - Cell symmetry
+     - X Y, so rows can be flipped about either rail and cells mirrored in a row
+   * - met1 tracks
+     - horizontal, pitch 0.37 um, at y = 0.185 + 0.37 k for k = 0 to 8
+   * - Signal tracks
+     - k = 1 to 7; k = 0 and k = 8 lie under the rails
+   * - li1 pin tracks
+     - vertical, at the site centres x = 0.24 + 0.48 k
+   * - met2 tracks
+     - vertical, pitch 0.48 um, as in the technology LEF of the sky130hs platform
+
+Rails and wells
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - VGND rail
+     - met1, 0.48 um wide, centred on y = 0
+   * - VPWR rail
+     - met1, 0.48 um wide, centred on y = 3.33
+   * - li1 under each rail
+     - 0.17 um wide, centred on the row edge, whole cell width
+   * - Rail contacts
+     - one mcon (0.17 um square) at every site centre on each rail
+   * - n-well
+     - y = 1.665 to 3.52 and 0.18 um past each side, so that a one-site cell meets the 0.84 um well width and neighbouring wells merge
+   * - NSDM in logic cells
+     - y = -0.19 to 1.665, whole cell width
+   * - PSDM in logic cells
+     - y = 1.665 to 3.52, whole cell width
+   * - Implants in TAP_X1
+     - PSDM y = 0.19 to 1.285 and NSDM y = 2.045 to 3.14, whole cell width
+
+Implants are drawn as Magic mask hints (``MASKHINTS_NSDM`` and ``MASKHINTS_PSDM``),
+which Magic adds to the implants it grows around each diffusion. Logic cells
+carry their implants 0.19 um past both rails, so that rows flipped about a
+shared rail merge them. The implants of TAP_X1 stop short of the row edges and
+of the well edge, so that the implants of its neighbours, in its own row and
+across each rail, surround them with no corner contact and with 0.38 um
+between shapes of one implant (nsd.1 and psd.1).
+
+Devices
+-------
+
+Transistors are Magic's standard-cell devices (``scnmos`` and ``scpmos``), so
+that areaid.standardc is generated. Every device has L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - Base width
+   * - nFET narrower than 0.42 um
+     - ``sky130_fd_pr__special_nfet_01v8``
+     - 0.36 um
+   * - nFET of 0.42 um or more
+     - ``sky130_fd_pr__nfet_01v8``
+     -
+   * - pFET
+     - ``sky130_fd_pr__pfet_01v8``
+     - r times the nFET it complements, 0.62 um for r = 1.722
+
+Magic extracts an nFET narrower than 0.42 um inside areaid.standardc as
+``sky130_fd_pr__special_nfet_01v8``, and the model library has no
+``sky130_fd_pr__nfet_01v8`` bin below 0.42 um, so every schematic names each
+nFET by this rule. The special device's bins cover 0.36 um to 0.42 um only,
+so a wider nFET is drawn at 0.42 um or more, or as parallel 0.36 um fingers.
+The ratio r comes from the sizing study (``doc/sizing.rst``). Stacked devices
+keep the base width.
+
+In the gates of the first release the nFET diffusion lies at y = 0.29 to 0.65
+and the pFET diffusion at y = 2.36 to 2.98. Gates are vertical poly lines from
+y = 0.16 to 3.11, and poly contacts sit between the two rows.
+
+Keep-out at the cell sides
+--------------------------
+
+Each shape keeps half of its spacing rule from the left and right cell edges,
+so that every pair of cells abuts cleanly in every flip. Rails and wells are
+exempt, because they merge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Least distance from a side
+     - Rule
+   * - Diffusion and tap
+     - 0.135 um
+     - diff/tap.3, 0.27 um
+   * - Poly
+     - 0.105 um
+     - poly.2, 0.21 um
+   * - NPC, grown 0.1 um around each poly contact
+     - 0.135 um, so a poly contact lies 0.235 um or more inside
+     - npc.2, 0.27 um
+   * - li1 other than the rails
+     - 0.085 um
+     - li.3, 0.17 um
+
+Poly ends 0.105 um or more inside the top and bottom edges for the same
+reason.
+
+Pins
+----
+
+Signal pins are li1. Each input and output pin has at least two hit points,
+where an mcon centred on a li1 pin track and a signal track lies wholly inside
+the pin, so that the router reaches it from more than one track.
+
+Every cell has the power pins VPWR and VGND (met1 rails with the li1 beneath),
+VPB (a label on the n-well) and VNB (a label on Magic's ``pwell`` layer, which
+names the substrate). No cell ties its own wells. TAP_X1 ties VPB to VPWR and
+VNB to VGND, so its LEF abstract has the two pins VPWR and VGND only.
+
+Taps
+----
+
+TAP_X1 is one site wide and places an n-tap and a p-tap with their contacts on
+the rails. OpenROAD places it with ``tapcell -distance 14``, which puts a tap
+every 27.84 um along a row and staggers alternate rows by half of that, so
+that every cell lies within 15 um of a tap through its own row or a
+neighbouring row that shares its well.
+
+Cells of the first release
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - sky130_fd_sc_hs counterpart (um2)
+   * - INV_X1
+     - 2
+     - 3.20
+     - inv_1, 4.80
+   * - NAND2_X1
+     - 3
+     - 4.80
+     - nand2_1, 4.80
+   * - AOI21_X1
+     - 4
+     - 6.39
+     - a21oi_1, 6.39
+   * - TAP_X1
+     - 1
+     - 1.60
+     - tapvpwrvgnd_1, 1.60

@@ -1,0 +1,5 @@
+jobs ?= $(shell nproc)
+
+.PHONY: all
+all:
+	tclsh sizing.tcl -jobs $(jobs)

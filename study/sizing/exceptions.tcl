@@ -1,0 +1,4 @@
+# one row per device sized away from the uniform ratio:
+# {cell device width_um failing_case}
+set exceptions {
+}
