@@ -59,10 +59,11 @@ Ordinary operation
        built views into the committed folders and is never run by CI.
        ``[[rebuilt]]`` compares the committed views with build/.
      - ``[[rebuilt]]`` of lef/ against build/lef in the sign-off
-       configuration. A run on a scratch clone edits a ``.mag`` file
-       without ``make commit-views`` and then runs
-       ``signoff run --only rebuilt``, which must fail. Run once during
-       release step 1; see the closing note of that step.
+       configuration. Run once in release step 1 on a scratch clone: the
+       A pin of ``cells/INV_X1.mag`` was shortened without
+       ``make commit-views``, and after ``make views`` the command
+       ``signoff run --only rebuilt`` failed on ``lef/INV_X1.lef``, as
+       required.
    * - R2. Clock energy and clock-pin capacitance cancelled over a cycle
      - With an ideal CLK source, the net charge over a cycle and the
        integral of v times i are both near zero. DFF_SP18_X1, whose six
