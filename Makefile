@@ -12,7 +12,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views extract sizing commit-views test test-own signoff clean
+.PHONY: all views extract sizing commit-views test pins signoff clean
 
 all: views extract
 
@@ -39,7 +39,11 @@ commit-views: views
 test:
 	$(call timed,views and extraction,$(MAKE) --no-print-directory -j $(CORES) views extract)
 	$(call timed,own tests,tclsh tests/all.tcl)
+	$(call timed,pin access,$(MAKE) --no-print-directory pins)
 	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)
+
+pins: views
+	tclsh flow/check_pins.tcl $(LEFS)
 
 signoff:
 	@signoff run $(CONFIG); status=$$?; \
