@@ -17,12 +17,13 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 
 `make` builds the library views under build/: GDS, LEF abstracts, DRC listings and extracted netlists.
 
-`make test` builds everything from source, runs the project's own tests with `tclsh tests/all.tcl`, then runs `signoff run signoff/sutrack.toml` and prints signoff/pending.
+`make test` builds everything from source, runs the project's own tests with `tclsh tests/all.tcl` and the pin access check, then runs `signoff run signoff/sutrack.toml` and prints signoff/pending.
 
 | target | what it does |
 |---|---|
 | `make views` | GDS, LEF abstract and DRC listing of every cell |
 | `make extract` | `signoff extract` of every cell into build/extracted |
+| `make pins` | pin access check of every cell on the template's tracks |
 | `make sizing` | inverter sizing study in study/sizing, report in doc/sizing.rst |
 | `make commit-views` | copies build/lef into lef/, never run by CI |
 
@@ -51,7 +52,7 @@ signoff/sutrack.limits.toml is a copy of the locked specification file. It is re
 |---|---|
 | cells/ | `.mag` layouts and `.spice` schematics |
 | lef/ | committed LEF abstracts and the site |
-| flow/magic/ | Magic batch scripts for the views |
+| flow/ | Magic batch scripts for the views, pin access check |
 | study/sizing/ | inverter sizing study |
 | signoff/ | sutrack.toml, the locked limits copy, pending |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
