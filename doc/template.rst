@@ -174,3 +174,8 @@ Cells of the first release
      - 1
      - 1.60
      - tapvpwrvgnd_1, 1.60
+
+The areas are the figures ``CELL.area_um2`` that ``signoff run
+signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
+cc533a3. The counterparts are the SIZE of each cell in the merged LEF of the
+sky130hs platform of OpenROAD-flow-scripts.
