@@ -1,12 +1,21 @@
 package require tcltest 2.5
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set testDir [file join $root tests]
+set pendingFile [file join $root signoff pending]
+switch [llength $argv] {
+    0 {}
+    2 {lassign [lmap path $argv {file normalize $path}] testDir pendingFile}
+    default {
+        puts stderr "usage: tclsh tests/all.tcl ?TESTDIR PENDING?"
+        exit 2
+    }
+}
 
 # known misses are pending rows keyed test:NAME
 set known {}
-set pendingFile [file join $root signoff pending]
 if {![file readable $pendingFile]} {
-    puts stderr "cannot read signoff/pending"
+    puts stderr "cannot read $pendingFile"
     exit 1
 }
 set channel [open $pendingFile]
@@ -17,7 +26,7 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-tcltest::configure -testdir [file join $root tests] -singleproc 1
+tcltest::configure -testdir $testDir -singleproc 1
 set failedNames {}
 
 # record each failing test by name; the files' own cleanupTests calls are
@@ -33,9 +42,9 @@ proc ::tcltest::test {name args} {
 rename ::tcltest::cleanupTests ::tcltest::realCleanup
 proc ::tcltest::cleanupTests {args} {}
 
-set files [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+set files [lsort [glob -nocomplain -directory $testDir *.test]]
 if {[llength $files] == 0} {
-    puts stderr "no test files in tests/"
+    puts stderr "no test files in $testDir"
     exit 1
 }
 foreach file $files {
