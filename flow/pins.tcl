@@ -4,8 +4,6 @@ namespace eval pins {
     variable tolerance 0.0005
 
     # template grid in nanometres
-    variable firstSite 240
-    variable sitePitch 480
     variable firstTrack 185
     variable trackPitch 370
     variable signalTracks {1 2 3 4 5 6 7}
@@ -128,7 +126,7 @@ proc pins::parseLef {text source} {
                         if {[dict exists $macro pins $pinName]} {
                             error "$where: MACRO $name repeats PIN $pinName"
                         }
-                        set pin [dict create use {} direction {} rects {}]
+                        set pin [dict create use {} rects {}]
                         set context pin
                     }
                     OBS {
@@ -148,9 +146,6 @@ proc pins::parseLef {text source} {
                 switch -- $keyword {
                     USE {
                         dict set pin use [string toupper [value $words]]
-                    }
-                    DIRECTION {
-                        dict set pin direction [value $words]
                     }
                     PORT {
                         set layer {}
@@ -277,14 +272,14 @@ proc pins::covered {rects square} {
 
 # hit points {x k} of li1 rects on a cell of the given width, in nanometres
 proc pins::hits {rects width} {
-    variable firstSite
-    variable sitePitch
+    variable siteWidth
     variable firstTrack
     variable trackPitch
     variable signalTracks
     variable mconHalf
+    set sitePitch [nm $siteWidth]
     set hits {}
-    for {set x $firstSite} {$x + $mconHalf <= $width} {incr x $sitePitch} {
+    for {set x [expr {$sitePitch / 2}]} {$x + $mconHalf <= $width} {incr x $sitePitch} {
         foreach k $signalTracks {
             set y [expr {$firstTrack + $k * $trackPitch}]
             set square [list [expr {$x - $mconHalf}] [expr {$y - $mconHalf}] \

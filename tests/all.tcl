@@ -39,7 +39,6 @@ proc ::tcltest::test {name args} {
         lappend ::failedNames $name
     }
 }
-rename ::tcltest::cleanupTests ::tcltest::realCleanup
 proc ::tcltest::cleanupTests {args} {}
 
 set files [lsort [glob -nocomplain -directory $testDir *.test]]
