@@ -1,10 +1,18 @@
 CELLS := INV_X1 NAND2_X1 AOI21_X1 TAP_X1
+LOGIC_CELLS := INV_X1 NAND2_X1 AOI21_X1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_1
+LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 CONFIG := signoff/sutrack.toml
+KITREF_CONFIG := signoff/kitref.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES := $(shell nproc)
 
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+LIBS := $(LIB_CORNERS:%=build/lib/sutrack__%.lib)
+VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
+CHAR := $(wildcard char/*.tcl)
 
 # each stage prints its own time, which CI reports
 define timed
@@ -12,9 +20,9 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views extract sizing commit-views test pins signoff clean
+.PHONY: all views extract lib verilog kitref sizing commit-views test pins signoff clean
 
-all: views extract
+all: views extract lib
 
 views: $(LEFS)
 
@@ -30,17 +38,61 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(CELLS:%=cells/%.mag) $(CELLS:%=cells/%.spice) $(CONFIG)
 	signoff extract $(CONFIG)
 
+$(KIT_EXTRACTED) &: $(KITREF_CONFIG)
+	signoff extract $(KITREF_CONFIG)
+
+# characterisation: one ngspice session for each cell and corner
+define session
+build/char/$(2)/$(3)/result.txt: build/extracted/$(3).spice $(CHAR)
+	tclsh char/char.tcl run $(1) $(3) $(2)
+endef
+$(foreach corner,$(LIB_CORNERS),$(foreach cell,$(LOGIC_CELLS),\
+	$(eval $(call session,sutrack,$(corner),$(cell)))))
+$(foreach cell,$(KIT_CELLS),$(eval $(call session,kitref,tt_025C_1v80,$(cell))))
+
+define liberty
+build/lib/$(1)__$(2).lib: $(foreach cell,$(3),build/char/$(2)/$(cell)/result.txt) $(4) $(CHAR)
+	tclsh char/char.tcl liberty $(1) $(2)
+endef
+$(foreach corner,$(LIB_CORNERS),\
+	$(eval $(call liberty,sutrack,$(corner),$(LOGIC_CELLS),$(LOGIC_CELLS:%=build/lef/%.lef))))
+$(eval $(call liberty,kitref,tt_025C_1v80,$(KIT_CELLS)))
+
+$(VERILOG) &: build/lib/sutrack__tt_025C_1v80.lib $(CHAR)
+	tclsh char/char.tcl verilog
+
+# corners one after the other, so that each prints its own wall time
+lib:
+	@for corner in $(LIB_CORNERS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory -j $(CORES) build/lib/sutrack__$$corner.lib || exit 1; \
+		tclsh char/char.tcl benchmark sutrack $$start $$corner || exit 1; \
+	done
+	@$(MAKE) --no-print-directory verilog
+
+verilog: $(VERILOG)
+
+kitref:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(CORES) build/lib/kitref__tt_025C_1v80.lib || exit 1; \
+	tclsh char/char.tcl benchmark kitref $$start tt_025C_1v80
+	@signoff run $(KITREF_CONFIG)
+
 sizing:
 	$(MAKE) -C study/sizing -j $(CORES)
 
-commit-views: views
+commit-views: views lib
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 test:
 	$(call timed,views and extraction,$(MAKE) --no-print-directory -j $(CORES) views extract)
+	$(call timed,liberty at tt and ss,$(MAKE) --no-print-directory lib)
 	$(call timed,own tests,tclsh tests/all.tcl)
 	$(call timed,pin access,$(MAKE) --no-print-directory pins)
 	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)
+	$(call timed,kit reference,$(MAKE) --no-print-directory kitref)
 
 pins: views
 	tclsh flow/check_pins.tcl $(LEFS)

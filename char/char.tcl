@@ -1,0 +1,283 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here procs.tcl]
+source [file join $here liberty.tcl]
+source [file join $here cells.tcl]
+source [file join $here corners.tcl]
+
+set usage {usage:
+  tclsh char/char.tcl run LIBRARY CELL CORNER
+  tclsh char/char.tcl liberty LIBRARY CORNER
+  tclsh char/char.tcl verilog
+  tclsh char/char.tcl compare
+  tclsh char/char.tcl benchmark LIBRARY START_SECONDS CORNER ...}
+
+proc fail {message} {
+    puts stderr "char: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc libraryOf {name} {
+    if {![dict exists $::libraries $name]} {
+        fail "no library $name in char/cells.tcl"
+    }
+    return [dict get $::libraries $name]
+}
+
+proc cellOf {library name} {
+    if {![dict exists [libraryOf $library] cells $name]} {
+        fail "no cell $name in library $library"
+    }
+    return [dict get [libraryOf $library] cells $name]
+}
+
+proc cornerOf {name} {
+    if {![dict exists $::corners $name]} {
+        fail "no corner $name in char/corners.tcl"
+    }
+    return [dict merge [dict get $::corners $name] [list name $name]]
+}
+
+proc pdkRoot {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc flowHome {} {
+    if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+        fail "FLOW_HOME is not set"
+    }
+    return $::env(FLOW_HOME)
+}
+
+proc sessionFolder {corner cell} {
+    return [file join $::root build char $corner $cell]
+}
+
+# one ngspice session: deck, run, and a strict read of its results
+
+proc run {libraryName cellName cornerName} {
+    set cell [cellOf $libraryName $cellName]
+    set corner [cornerOf $cornerName]
+    set models [file join [pdkRoot] sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        fail "no model library at $models"
+    }
+    set netlist [file join $::root build extracted $cellName.spice]
+    if {![file readable $netlist]} {
+        fail "no extracted netlist $netlist; run signoff extract first"
+    }
+    set folder [sessionFolder $cornerName $cellName]
+    file delete -force $folder
+    file mkdir $folder
+    if {[catch {
+        set ports [char::subcktPorts [slurp $netlist] $cellName]
+        set deck [char::deck $cellName $cell $corner $netlist $ports $models]
+    } message]} {
+        fail "$cellName: $message"
+    }
+    if {[catch {char::session $folder $deck} usage]} {
+        fail "$cellName at $cornerName: $usage"
+    }
+    if {[catch {char::readResults [file join $folder result.txt] $cellName $cell} values]} {
+        fail $values
+    }
+    set runs [dict get $usage runs]
+    set wall [dict get $usage wall_s]
+    spill [file join $folder benchmark.txt] \
+        "arcs [llength [char::arcs $cell]]\n[join [lmap {key value} $usage {list $key $value}] \n]\n"
+    puts [format "char: %s at %s, %d transients, %.1f s" $cellName $cornerName $runs $wall]
+}
+
+# Liberty of a library at one corner, from the session results
+
+proc liberty {libraryName cornerName} {
+    set library [libraryOf $libraryName]
+    set corner [cornerOf $cornerName]
+    set lines [char::libraryHeader ${libraryName}__$cornerName $corner [char::transitions]]
+    dict for {cellName cell} [dict get $library cells] {
+        set folder [sessionFolder $cornerName $cellName]
+        if {[catch {
+            set values [char::readResults [file join $folder result.txt] $cellName $cell]
+            set figures [char::reduce $values $cell $corner]
+            set lefPath [string map [list {{cell}} $cellName {$PDK_ROOT} [pdkRoot]] \
+                [dict get $library lef]]
+            if {[file pathtype $lefPath] eq "relative"} {
+                set lefPath [file join $::root $lefPath]
+            }
+            lassign [char::lefSize [slurp $lefPath] $cellName] width height
+        } message]} {
+            fail "$cellName at $cornerName: $message"
+        }
+        lappend lines {*}[char::cellLines $cellName $cell $figures [expr {$width * $height}]]
+    }
+    lappend lines "\}"
+    set path [file join $::root build lib ${libraryName}__$cornerName.lib]
+    spill $path "[join $lines \n]\n"
+    puts "char: wrote [file join build lib [file tail $path]]"
+}
+
+# Verilog models from the tt Liberty
+
+proc verilog {} {
+    set path [file join $::root build lib sutrack__tt_025C_1v80.lib]
+    if {![file readable $path]} {
+        fail "no $path; make lib writes it"
+    }
+    if {[catch {char::readLiberty [slurp $path]} library]} {
+        fail "$path: $library"
+    }
+    dict for {cellName cell} [dict get [libraryOf sutrack] cells] {
+        if {[catch {char::verilog $cellName $cell $library} text]} {
+            fail "$cellName: $text"
+        }
+        spill [file join $::root build verilog $cellName.v] $text
+    }
+    puts "char: wrote build/verilog"
+}
+
+# tt delays of the gates beside the kit's nearest cells, at the middle
+# transition and four INV_X1 inputs of load
+
+proc compare {} {
+    set transition [lindex [char::transitions] 2]
+    set sources [list \
+        sutrack [file join $::root build lib sutrack__tt_025C_1v80.lib] {} \
+        hd [file join [pdkRoot] sky130A libs.ref sky130_fd_sc_hd lib \
+            sky130_fd_sc_hd__tt_025C_1v80.lib] sky130_fd_sc_hd__ \
+        hs [file join [flowHome] platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib] \
+            sky130_fd_sc_hs__]
+    set cells [dict get [libraryOf sutrack] cells]
+    set libraries [dict create]
+    foreach {label path prefix} $sources {
+        if {![file readable $path]} {
+            fail "no Liberty $path"
+        }
+        set names [dict keys $cells]
+        if {$prefix ne ""} {
+            set names [lmap cell [dict values $cells] {string cat $prefix [dict get $cell kit]}]
+        }
+        if {[catch {char::readLiberty [slurp $path] $names} library]} {
+            fail "$path: $library"
+        }
+        dict set libraries $label $library
+    }
+    set inverter [char::child [char::child [dict get $libraries sutrack] cell INV_X1] pin A]
+    set load [expr {4 * [dict get $inverter attributes capacitance]}]
+    puts [format "delays in ps at tt_025C_1v80, input transition %.4f ns, load %.2f fF (four INV_X1 inputs)" \
+        $transition [expr {1000 * $load}]]
+    puts [format "%-10s %-6s %15s %15s %15s" cell arc sutrack hd hs]
+    dict for {name cell} $cells {
+        foreach input [dict get $cell inputs] {
+            set row [format "%-10s %-6s" $name $input]
+            foreach {label path prefix} $sources {
+                set cellName [expr {$prefix eq "" ? $name : "$prefix[dict get $cell kit]"}]
+                if {[catch {
+                    set pin [char::child [char::child [dict get $libraries $label] cell $cellName] pin Y]
+                    set delays {}
+                    foreach group {cell_rise cell_fall} {
+                        set slowest {}
+                        foreach timing [char::timingsOf $pin $input] {
+                            set table [char::child $timing $group]
+                            lappend slowest [char::lookup [char::indexOf $table index_1] \
+                                [char::indexOf $table index_2] [char::tableOf $table] \
+                                $transition $load]
+                        }
+                        lappend delays [expr {1000 * [tcl::mathfunc::max {*}$slowest]}]
+                    }
+                } message]} {
+                    fail "$cellName: $message"
+                }
+                append row [format " %7.1f/%-7.1f" {*}$delays]
+            }
+            puts [string trimright $row]
+        }
+    }
+    puts "each entry is rise/fall of Y, the slowest of the arcs' 'when' states"
+}
+
+# wall time, transient time, CPU per arc and peak memory of a corner
+
+proc benchmark {libraryName start cornerNames} {
+    set wall [expr {[clock seconds] - $start}]
+    foreach cornerName $cornerNames {
+        set transient 0.0
+        set cpu 0.0
+        set arcs 0
+        set peak 0
+        set peakCell ""
+        dict for {cellName cell} [dict get [libraryOf $libraryName] cells] {
+            set path [file join [sessionFolder $cornerName $cellName] benchmark.txt]
+            if {![file readable $path]} {
+                fail "no $path"
+            }
+            set record [dict create {*}[slurp $path]]
+            set transient [expr {$transient + [dict get $record transient_s]}]
+            set cpu [expr {$cpu + [dict get $record cpu_s]}]
+            incr arcs [dict get $record arcs]
+            if {[dict get $record peak_kb] > $peak} {
+                set peak [dict get $record peak_kb]
+                set peakCell $cellName
+            }
+        }
+        puts [format "benchmark %s %s: wall %d s, ngspice transient %.1f s, wall over transient %.2f,\
+            ngspice CPU %.1f s, CPU over transient %.2f, CPU per arc %.1f s (%d arcs),\
+            peak memory %.0f MB (%s)" \
+            $libraryName $cornerName $wall $transient [expr {$wall / $transient}] \
+            $cpu [expr {$cpu / $transient}] [expr {$cpu / $arcs}] $arcs \
+            [expr {$peak / 1024.0}] $peakCell]
+    }
+}
+
+set arguments [lassign $argv command]
+switch -- $command {
+    run {
+        if {[llength $arguments] != 3} {
+            fail $usage
+        }
+        run {*}$arguments
+    }
+    liberty {
+        if {[llength $arguments] != 2} {
+            fail $usage
+        }
+        liberty {*}$arguments
+    }
+    verilog {
+        if {[llength $arguments] != 0} {
+            fail $usage
+        }
+        verilog
+    }
+    compare {
+        if {[llength $arguments] != 0} {
+            fail $usage
+        }
+        compare
+    }
+    benchmark {
+        if {[llength $arguments] < 3 || ![string is integer -strict [lindex $arguments 1]]} {
+            fail $usage
+        }
+        benchmark [lindex $arguments 0] [lindex $arguments 1] [lrange $arguments 2 end]
+    }
+    default {
+        fail $usage
+    }
+}

@@ -1,0 +1,698 @@
+namespace eval char {
+    variable points 7
+    variable firstTransition 0.01
+    variable lastTransition 1.5
+    variable firstLoad 0.0005
+    variable thresholds {delay 0.5 low 0.2 high 0.8}
+
+    # simulation timing in seconds; the settle time grows with the load and
+    # is checked at the end of every window
+    variable start 0.1e-9
+    variable maxStep 5e-12
+    variable settleFloor 0.5e-9
+    variable settleAtMaxLoad 20e-9
+    variable settledShare 0.02
+
+    # grid point of the pin capacitances and the Verilog delays
+    variable reference {2 2}
+}
+
+# grids
+
+proc char::geometric {first last count} {
+    if {![string is double -strict $first] || ![string is double -strict $last]} {
+        error "not a number: $first to $last"
+    }
+    if {$first <= 0 || $last <= $first || $count < 2} {
+        error "no geometric grid from $first to $last in $count points"
+    }
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$first * ($last / $first) ** (double($index) / ($count - 1))}]
+    }
+    return $values
+}
+
+# input transition index in ns, 20 to 80 % times of a straight ramp
+proc char::transitions {} {
+    variable firstTransition
+    variable lastTransition
+    variable points
+    return [geometric $firstTransition $lastTransition $points]
+}
+
+# output load index in pF
+proc char::loads {maxCapacitance} {
+    variable firstLoad
+    variable points
+    return [geometric $firstLoad $maxCapacitance $points]
+}
+
+proc char::gridIndex {index} {
+    variable points
+    if {![string is integer -strict $index] || $index < 0 || $index >= $points} {
+        error "table index $index lies outside 0 to [expr {$points - 1}]"
+    }
+    return $index
+}
+
+# table is a list of rows, one per transition
+proc char::tableValue {table row column} {
+    return [lindex $table [gridIndex $row] [gridIndex $column]]
+}
+
+# functions
+
+# a Liberty function in Tcl expr form, with pin values read from the array v
+proc char::expression {function pins} {
+    if {[regexp {[^A-Za-z0-9_!&|^() ]} $function character]} {
+        error "function '$function' has the unsupported character '$character'"
+    }
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+        if {$name ni $pins} {
+            error "function '$function' names '$name', which is no input"
+        }
+    }
+    set text [string map {& " && " | " || " ^ " ^ " ! " !"} $function]
+    regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {$v(&)} text
+    return $text
+}
+
+proc char::evaluate {function values} {
+    set pins [dict keys $values]
+    array set v $values
+    if {[catch {expr [expression $function $pins]} result]} {
+        error "cannot evaluate '$function': $result"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+# every assignment of the pins, the first pin as the most significant bit
+proc char::states {pins} {
+    set count [llength $pins]
+    set states {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        set bit [expr {$count - 1}]
+        foreach pin $pins {
+            dict set state $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+proc char::when {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# timing arcs of a cell: one per input and output that the input can toggle,
+# with its sense and every side state that lets it through
+proc char::arcs {cell} {
+    set inputs [dict get $cell inputs]
+    set arcs {}
+    dict for {output spec} [dict get $cell outputs] {
+        set function [dict get $spec function]
+        foreach input $inputs {
+            set others [lsearch -all -inline -exact -not $inputs $input]
+            set senses {}
+            set sides {}
+            foreach side [states $others] {
+                set low [evaluate $function [dict merge $side [list $input 0]]]
+                set high [evaluate $function [dict merge $side [list $input 1]]]
+                if {$low == $high} {
+                    continue
+                }
+                lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
+                lappend sides $side
+            }
+            if {[llength $sides] == 0} {
+                continue
+            }
+            set senses [lsort -unique $senses]
+            if {[llength $senses] > 1} {
+                error "$input to $output is not unate"
+            }
+            lappend arcs [dict create input $input output $output \
+                sense [lindex $senses 0] sides $sides]
+        }
+    }
+    return $arcs
+}
+
+# one block of simulations for each arc and side state
+proc char::blocks {cell} {
+    set blocks {}
+    foreach arc [arcs $cell] {
+        foreach side [dict get $arc sides] {
+            lappend blocks [dict replace $arc side $side]
+        }
+    }
+    return $blocks
+}
+
+# the output edge that an input edge causes
+proc char::outputEdge {sense inputEdge} {
+    if {$sense eq "positive_unate"} {
+        return $inputEdge
+    }
+    return [expr {$inputEdge eq "rise" ? "fall" : "rise"}]
+}
+
+# netlist
+
+proc char::subcktPorts {text cellName} {
+    set words {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {$inside} {
+            if {[string index $line 0] ne "+"} {
+                break
+            }
+            lappend words {*}[string range $line 1 end]
+        } elseif {[string equal -nocase [lindex $line 0] .subckt]
+                && [lindex $line 1] eq $cellName} {
+            set words [lrange $line 2 end]
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        error "no .subckt $cellName in the netlist"
+    }
+    set ports {}
+    foreach word $words {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend ports $word
+    }
+    return $ports
+}
+
+# node of each port in the deck
+proc char::portNodes {ports cell} {
+    set signals [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]]]
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB {lappend nodes supply}
+            VGND - VNB {lappend nodes 0}
+            default {
+                if {$port ni $signals} {
+                    error "port $port is neither a pin of the cell table nor a supply"
+                }
+                lappend nodes $port
+            }
+        }
+    }
+    foreach signal $signals {
+        if {$signal ni $ports} {
+            error "pin $signal is no port of the netlist"
+        }
+    }
+    return $nodes
+}
+
+# deck
+
+proc char::settle {load maxCapacitance} {
+    variable settleFloor
+    variable settleAtMaxLoad
+    return [expr {$settleFloor + $settleAtMaxLoad * $load / $maxCapacitance}]
+}
+
+proc char::num {value} {
+    return [format %.6g $value]
+}
+
+# one ngspice deck for a cell at a corner; models is the model library or ""
+proc char::deck {name cell corner netlistPath ports models} {
+    variable thresholds
+    variable start
+    variable maxStep
+
+    set vdd [dict get $corner vdd]
+    set inputs [dict get $cell inputs]
+    set outputs [dict keys [dict get $cell outputs]]
+    set nodes [portNodes $ports $cell]
+    set mid [num [expr {[dict get $thresholds delay] * $vdd}]]
+    set low [num [expr {[dict get $thresholds low] * $vdd}]]
+    set high [num [expr {[dict get $thresholds high] * $vdd}]]
+
+    set lines [list "* generated by char/char.tcl, $name at [dict get $corner name], do not edit"]
+    if {$models ne ""} {
+        lappend lines ".lib \"$models\" [dict get $corner process]"
+    }
+    lappend lines ".include \"$netlistPath\"" ".temp [dict get $corner temp]"
+    set parameters {tr=0.01n cl=0.5f}
+    foreach input $inputs {
+        lappend parameters ${input}_lo=0 ${input}_hi=0
+    }
+    lappend lines ".param [join $parameters]" "" "vsupply supply 0 $vdd"
+    set t1 [num $start]
+    foreach input $inputs {
+        lappend lines "v$input $input 0 pwl(0 {${input}_lo} $t1 {${input}_lo}\
+            {$t1+tr/0.6} {${input}_hi})"
+    }
+    lappend lines "xcell [join $nodes] $name"
+    foreach output $outputs {
+        lappend lines "cload$output $output 0 {cl}"
+    }
+
+    lappend lines "" ".control" "set noaskquit" "echo \"cell $name\" > result.txt"
+
+    # leakage of every input state
+    set index 0
+    foreach state [states $inputs] {
+        dict for {pin level} $state {
+            set value [num [expr {$level * $vdd}]]
+            lappend lines "alterparam ${pin}_lo = $value" "alterparam ${pin}_hi = $value"
+        }
+        lappend lines reset op "let current = -i(vsupply)" \
+            "echo \"leakage:$index \$&current\" >> result.txt" "destroy all"
+        incr index
+    }
+
+    # one block for each arc and side state, over the whole grid
+    set transitions [lmap value [transitions] {num [expr {$value * 1e-9}]}]
+    set block 0
+    foreach item [blocks $cell] {
+        set input [dict get $item input]
+        set output [dict get $item output]
+        set sense [dict get $item sense]
+        set maxCapacitance [dict get $cell outputs $output max_capacitance]
+        set loads [loads $maxCapacitance]
+        set settles [lmap load $loads {num [settle $load $maxCapacitance]}]
+        set loads [lmap load $loads {num [expr {$load * 1e-12}]}]
+
+        # each edge starts from the DC state, as no internal node of a
+        # stack settles within a window
+        lappend lines "" "* block $block: $input to $output, [when [dict get $item side]]"
+        foreach pin $inputs {
+            if {$pin ne $input} {
+                set value [num [expr {[dict get $item side $pin] * $vdd}]]
+                lappend lines "alterparam ${pin}_lo = $value" "alterparam ${pin}_hi = $value"
+            }
+        }
+        lappend lines \
+            "compose transitions values [join $transitions]" \
+            "compose loads values [join $loads]" \
+            "compose settles values [join $settles]"
+        foreach inputEdge {rise fall} {
+            set edge [outputEdge $sense $inputEdge]
+            if {$inputEdge eq "rise"} {
+                lappend lines "alterparam ${input}_lo = 0" "alterparam ${input}_hi = $vdd"
+            } else {
+                lappend lines "alterparam ${input}_lo = $vdd" "alterparam ${input}_hi = 0"
+            }
+            if {$edge eq "rise"} {
+                set slew "trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
+            } else {
+                set slew "trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
+            }
+            lappend lines \
+                "let row = 0" \
+                "while row < [llength $transitions]" \
+                "  let column = 0" \
+                "  while column < [llength $loads]" \
+                "    let tr = transitions\[row\]" \
+                "    let load = loads\[column\]" \
+                "    let t2 = $t1 + tr / 0.6 + settles\[column\]" \
+                "    let tstop = t2 + 10e-12" \
+                "    alterparam tr = \$&tr" \
+                "    alterparam cl = \$&load" \
+                "    reset" \
+                "    tran 1p \$&tstop 0 [num $maxStep]" \
+                "    rusage trantime" \
+                "    meas tran delay trig v($input) val=$mid $inputEdge=1\
+                    targ v($output) val=$mid $edge=1" \
+                "    meas tran slew $slew" \
+                "    meas tran charge integ i(v$input) from=$t1 to=\$&t2" \
+                "    meas tran supply integ i(vsupply) from=$t1 to=\$&t2" \
+                "    meas tran final find v($output) at=\$&t2"
+            foreach quantity {delay slew charge supply final} {
+                lappend lines "    echo \"$quantity:$block:\$&row:\$&column:$edge \$&$quantity\"\
+                    >> result.txt"
+            }
+            lappend lines \
+                "    destroy all" \
+                "    let column = column + 1" \
+                "  end" \
+                "  let row = row + 1" \
+                "end"
+        }
+        incr block
+    }
+    lappend lines "echo \"end $name\" >> result.txt" quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+# one ngspice session in its own folder, on one thread; returns the run
+# count, the summed transient time and the process's CPU time and peak memory
+proc char::session {folder deck} {
+    file mkdir $folder
+    foreach {name text} [list deck.spice $deck .spiceinit \
+            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"] {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    file delete [file join $folder result.txt]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec /usr/bin/time -o usage.txt -f "peak_kb %M\ncpu_s %U %S\nwall_s %e" \
+            ngspice -b deck.spice > ngspice.log 2>@1
+    } message]
+    cd $here
+    if {$status} {
+        error "ngspice failed ($message), see [file join $folder ngspice.log]"
+    }
+
+    set channel [open [file join $folder usage.txt]]
+    set usage [read $channel]
+    close $channel
+    if {![regexp {peak_kb (\d+)} $usage -> peak]
+            || ![regexp {cpu_s (\S+) (\S+)} $usage -> user system]
+            || ![regexp {wall_s (\S+)} $usage -> wall]} {
+        error "unreadable [file join $folder usage.txt]"
+    }
+    set transient 0.0
+    set runs 0
+    set channel [open [file join $folder ngspice.log]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^Transient analysis time = (\S+)} $line -> seconds]} {
+            set transient [expr {$transient + $seconds}]
+            incr runs
+        }
+    }
+    close $channel
+    return [dict create runs $runs transient_s $transient \
+        cpu_s [expr {$user + $system}] wall_s $wall peak_kb $peak]
+}
+
+# results
+
+# every line 'name value'; a missing, repeated, unknown or unparsable line fails
+proc char::parseResults {text cellName cell} {
+    variable points
+    set inputs [dict get $cell inputs]
+    set blockCount [llength [blocks $cell]]
+    set stateCount [expr {1 << [llength $inputs]}]
+    set values [dict create]
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "cell $cellName"} {
+        error "results do not begin with 'cell $cellName'"
+    }
+    if {[lindex $lines end] ne "end $cellName"} {
+        error "results stop before 'end $cellName'"
+    }
+    set number 1
+    foreach line [lrange $lines 1 end-1] {
+        incr number
+        if {[llength [split [string trim $line]]] != 2} {
+            error "line $number is not 'name value': $line"
+        }
+        lassign [split [string trim $line]] key value
+        if {![string is double -strict $value]} {
+            error "line $number has no number: $line"
+        }
+        set fields [split $key :]
+        switch -- [lindex $fields 0] {
+            leakage {
+                if {[llength $fields] != 2 || ![string is integer -strict [lindex $fields 1]]
+                        || [lindex $fields 1] < 0 || [lindex $fields 1] >= $stateCount} {
+                    error "line $number has an unknown name: $line"
+                }
+            }
+            delay - slew - charge - supply - final {
+                if {[llength $fields] != 5} {
+                    error "line $number has an unknown name: $line"
+                }
+                lassign $fields quantity block row column edge
+                if {![string is integer -strict $block] || $block < 0 || $block >= $blockCount
+                        || $edge ni {rise fall}} {
+                    error "line $number has an unknown name: $line"
+                }
+                if {[catch {gridIndex $row; gridIndex $column} message]} {
+                    error "line $number: $message"
+                }
+                set key [join [list $quantity $block [expr {$row}] [expr {$column}] $edge] :]
+            }
+            default {
+                error "line $number has an unknown name: $line"
+            }
+        }
+        if {[dict exists $values $key]} {
+            error "line $number repeats $key"
+        }
+        dict set values $key $value
+    }
+
+    for {set state 0} {$state < $stateCount} {incr state} {
+        if {![dict exists $values leakage:$state]} {
+            error "no leakage for input state $state"
+        }
+    }
+    for {set block 0} {$block < $blockCount} {incr block} {
+        foreach quantity {delay slew charge supply final} {
+            for {set row 0} {$row < $points} {incr row} {
+                for {set column 0} {$column < $points} {incr column} {
+                    foreach edge {rise fall} {
+                        if {![dict exists $values $quantity:$block:$row:$column:$edge]} {
+                            error "no $quantity for block $block, point $row $column, $edge"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $values
+}
+
+proc char::readResults {path cellName cell} {
+    if {![file readable $path]} {
+        error "$path: no results"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {parseResults $text $cellName $cell} values]} {
+        error "$path: $values"
+    }
+    return $values
+}
+
+# reduction
+
+# element-wise greatest of tables, with the index of the table that won
+proc char::slowest {tables} {
+    if {[llength $tables] == 0} {
+        error "no tables"
+    }
+    set result [lindex $tables 0]
+    set winners [lmap row $result {lmap value $row {list 0}}]
+    set index 0
+    foreach table $tables {
+        set rowIndex 0
+        foreach row $table {
+            set columnIndex 0
+            foreach value $row {
+                if {$value > [lindex $result $rowIndex $columnIndex]} {
+                    lset result $rowIndex $columnIndex $value
+                    lset winners $rowIndex $columnIndex $index
+                }
+                incr columnIndex
+            }
+            incr rowIndex
+        }
+        incr index
+    }
+    return [list $result $winners]
+}
+
+proc char::mean {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc char::grid {values quantity block edge script} {
+    variable points
+    set table {}
+    for {set row 0} {$row < $points} {incr row} {
+        set line {}
+        for {set column 0} {$column < $points} {incr column} {
+            lappend line [apply [list value $script] \
+                [dict get $values $quantity:$block:$row:$column:$edge]]
+        }
+        lappend table $line
+    }
+    return $table
+}
+
+# the cell's Liberty figures, in ns, pF, pJ and nW
+proc char::reduce {values cell corner} {
+    variable points
+    variable reference
+    variable settledShare
+    set vdd [dict get $corner vdd]
+    set inputs [dict get $cell inputs]
+    set blocks [blocks $cell]
+
+    # leakage power of each input state
+    set leakage {}
+    set index 0
+    foreach state [states $inputs] {
+        set current [dict get $values leakage:$index]
+        lappend leakage [list $state [expr {$vdd * $current * 1e9}]]
+        incr index
+    }
+
+    # settling at the end of every window
+    set block 0
+    foreach item $blocks {
+        foreach edge {rise fall} {
+            set target [expr {$edge eq "rise" ? $vdd : 0.0}]
+            set finals [grid $values final $block $edge {set value}]
+            foreach row $finals {
+                foreach value $row {
+                    if {abs($value - $target) > $settledShare * $vdd} {
+                        error "block $block ($edge): output ends at $value V, not settled to $target V"
+                    }
+                }
+            }
+        }
+        incr block
+    }
+
+    # timing and energy of each arc
+    set arcs {}
+    foreach arc [arcs $cell] {
+        set input [dict get $arc input]
+        set output [dict get $arc output]
+        set maxCapacitance [dict get $cell outputs $output max_capacitance]
+        set loads [loads $maxCapacitance]
+        set members {}
+        set block 0
+        foreach item $blocks {
+            if {[dict get $item input] eq $input && [dict get $item output] eq $output} {
+                lappend members $block
+            }
+            incr block
+        }
+        set record [dict create input $input output $output sense [dict get $arc sense] \
+            loads $loads sides [dict get $arc sides]]
+        foreach edge {rise fall} {
+            set inputEdge [expr {[dict get $arc sense] eq "positive_unate" ? $edge
+                : ($edge eq "rise" ? "fall" : "rise")}]
+            set delays {}
+            set slews {}
+            set energies {}
+            foreach block $members {
+                set side [dict get [lindex $blocks $block] side]
+                set endState [dict merge $side [list $input [expr {$inputEdge eq "rise"}]]]
+                set endLeakage [leakageOf $leakage $endState]
+                lappend delays [grid $values delay $block $edge {expr {$value * 1e9}}]
+                lappend slews [grid $values slew $block $edge {expr {$value * 1e9}}]
+                set table {}
+                for {set row 0} {$row < $points} {incr row} {
+                    set line {}
+                    for {set column 0} {$column < $points} {incr column} {
+                        set load [expr {[lindex $loads $column] * 1e-12}]
+                        set window [expr {[lindex [transitions] $row] * 1e-9 / 0.6
+                            + [settle [lindex $loads $column] $maxCapacitance]}]
+                        set charge [dict get $values supply:$block:$row:$column:$edge]
+                        lappend line [internalEnergy $vdd $charge $load $edge \
+                            [expr {$endLeakage * 1e-9}] $window]
+                    }
+                    lappend table $line
+                }
+                lappend energies $table
+            }
+            lassign [slowest $delays] delay winners
+            dict set record cell_$edge $delay
+            dict set record side_$edge [lmap index [lsort -unique -integer [concat {*}$winners]] {
+                when [lindex [dict get $arc sides] $index]
+            }]
+            dict set record ${edge}_transition [lindex [slowest $slews] 0]
+            dict set record ${edge}_power [meanTables $energies]
+        }
+        lappend arcs $record
+    }
+
+    # input capacitance from the source charge at the reference point
+    set capacitance {}
+    foreach input $inputs {
+        foreach edge {rise fall} {
+            set charges {}
+            set block 0
+            foreach item $blocks {
+                if {[dict get $item input] eq $input} {
+                    set outputEdge [outputEdge [dict get $item sense] $edge]
+                    lappend charges [abs [dict get $values \
+                        charge:$block:[lindex $reference 0]:[lindex $reference 1]:$outputEdge]]
+                }
+                incr block
+            }
+            if {[llength $charges] == 0} {
+                error "input $input has no arc"
+            }
+            dict set capacitance $input $edge \
+                [expr {[tcl::mathfunc::max {*}$charges] / $vdd * 1e12}]
+        }
+    }
+    return [dict create leakage $leakage arcs $arcs capacitance $capacitance]
+}
+
+proc char::abs {value} {
+    return [expr {abs($value)}]
+}
+
+proc char::leakageOf {leakage state} {
+    foreach pair $leakage {
+        lassign $pair candidate power
+        set match 1
+        dict for {pin level} $state {
+            if {[dict get $candidate $pin] != $level} {
+                set match 0
+            }
+        }
+        if {$match} {
+            return $power
+        }
+    }
+    error "no leakage for [when $state]"
+}
+
+proc char::meanTables {tables} {
+    variable points
+    set result {}
+    for {set row 0} {$row < $points} {incr row} {
+        set line {}
+        for {set column 0} {$column < $points} {incr column} {
+            lappend line [mean [lmap table $tables {lindex $table $row $column}]]
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# energy in pJ of one output edge: supply energy, less the load's CV^2 where
+# the supply charges it, less leakage over the window; charge is the integral
+# of the supply source's current, negative while it delivers
+proc char::internalEnergy {vdd charge load edge leakage window} {
+    set energy [expr {-$vdd * $charge}]
+    if {$edge eq "rise"} {
+        set energy [expr {$energy - $load * $vdd * $vdd}]
+    }
+    set energy [expr {$energy - $leakage * $window}]
+    return [expr {$energy * 1e12}]
+}
