@@ -8,7 +8,7 @@ schematics or kit cells, not on sutrack layouts.
 
 The last column of each table names the test or run in this repository that
 covers a finding, or the release step that will cover it. This release is
-step 1.
+step 2.
 
 .. list-table:: Release steps
    :header-rows: 1
@@ -58,7 +58,8 @@ Ordinary operation
      - Generators write only under build/. ``make commit-views`` copies the
        built views into the committed folders and is never run by CI.
        ``[[rebuilt]]`` compares the committed views with build/.
-     - ``[[rebuilt]]`` of lef/ against build/lef in the sign-off
+     - ``[[rebuilt]]`` of lef/, of the tt and ss Liberty in lib/ and of
+       verilog/ against their copies under build/ in the sign-off
        configuration. Run once in release step 1 on a scratch clone: the
        A pin of ``cells/INV_X1.mag`` was shortened without
        ``make commit-views``, and after ``make views`` the command
@@ -209,7 +210,13 @@ Budgets
      - The maximum step is 5 ps, which moved clock-to-Q by 0.03 ps against
        1 ps. Every measurement ends with ``destroy all``, and jobs run under
        ``make -j N`` with N the number of cores.
-     - Release step 2 (time and peak memory printed)
+     - ``make lib`` (char/): a 5 ps maximum step, ``destroy all`` after
+       every run and ``make -j N``. It prints the wall time, the ngspice
+       transient and CPU time and the peak memory of each corner. In
+       ``.ci/run`` on a clean clone of 0e4121a on two cores, the tt and ss
+       Liberty of the three gates took 87 s and 88 s, and the largest session
+       peaked at 77 MB (doc/characterisation.rst). The flip-flop sessions
+       that the finding is about come with release step 3.
    * - R14. Tap spacing could be read as 28 um between taps in OpenROAD's
        terms
      - ``tapcell -distance 28`` places taps about 56 um apart in a row and

@@ -1,0 +1,239 @@
+Characterisation
+================
+
+The Liberty files in ``lib/`` and the Verilog models in ``verilog/`` are
+written by the project's own characteriser in ``char/``. It simulates the
+netlist that ``signoff extract`` writes for each cell, so the figures include
+the layout's wiring capacitance, and it uses the models of
+``libs.tech/combined/sky130.lib.spice``, as the sign-off does.
+
+Sessions
+--------
+
+``char/cells.tcl`` lists each cell's inputs, its output functions and the
+max_capacitance of each output. The timing arcs, their senses and the side
+states that let each arc through are derived from the functions.
+``char/corners.tcl`` lists the corners.
+
+One ngspice session runs each cell at each corner, in
+``build/char/CORNER/CELL/``. It loads the models once and steps through every
+arc, side state and grid point in a ``.control`` loop with ``alterparam`` and
+``reset``. Every edge is a transient of its own that starts from the DC state
+before it, because the inner node of a transistor stack does not settle
+within a measurement window. The maximum time step is 5 ps, and every run
+ends with ``destroy all``. ngspice runs on one thread (``set num_threads=1``
+and ``OMP_NUM_THREADS=1``), and ``make -j N`` shares the cores among the
+sessions.
+
+A session prints each figure on a line ``name value``. The reader fails the
+cell on a line that is not of that form, on an unknown, repeated or missing
+name, on a grid index outside the table, and on results that stop early.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Corners
+     - tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C)
+   * - Delay thresholds
+     - 50 % of VDD on input and output
+   * - Slew thresholds
+     - 20 % and 80 %, ``slew_derate_from_library`` 1.0
+   * - Driver
+     - a straight ramp from rail to rail whose 20 to 80 % time is the
+       table index
+   * - Input transition index
+     - 0.01 ns to 1.5 ns in seven geometric steps
+   * - Load index
+     - 0.5 fF to the output's max_capacitance in seven geometric steps
+   * - Supplies
+     - VPWR and VPB from one source at VDD, VGND and VNB at 0 V
+   * - Units
+     - ns, pF, V, mA, pJ for internal energy, nW, kohm
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Delay and slew
+     - For each grid point, the slowest of the arc's side states. The
+       Liberty comment above each delay table names the side states that
+       set it.
+   * - Internal energy
+     - The energy drawn from VPWR and VPB from the start of the input ramp
+       until the output has settled, less the load's C VDD^2 when the
+       output rises, less the leakage of the final state over the window.
+       The mean of the side states.
+   * - Pin capacitance
+     - The charge that the input source delivers over the window, divided
+       by VDD, for rise and fall, at the third transition (0.053 ns) and
+       the third load of the grid. The largest over the arcs of the input
+       and their side states. ``capacitance`` is the larger of rise and
+       fall.
+   * - Leakage
+     - VDD times the DC current of the supply source, for every input
+       state. ``cell_leakage_power`` is the mean of the states.
+   * - Area
+     - The LEF SIZE that Magic writes from the layout.
+
+The window of a grid point is the input ramp, plus 0.5 ns, plus 20 ns times
+the ratio of the load to max_capacitance. A result is refused when the
+output ends the window more than 2 % of VDD from its rail.
+
+The max_capacitance of a sutrack output is the load at which its slowest
+output transition reaches 1.5 ns at tt_025C_1v80 with a 1.5 ns input, the
+rule that the kit's own tables follow. It was read from the tt Liberty by
+linear interpolation on the last two loads and rounded down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - max_capacitance (pF)
+     - Slowest arc
+   * - INV_X1
+     - 0.112
+     - A to Y rising
+   * - NAND2_X1
+     - 0.115
+     - A to Y rising
+   * - AOI21_X1
+     - 0.052
+     - B1 to Y rising, through both pFET stacks
+
+Verilog
+-------
+
+Each Verilog model has the cell's function as a continuous assignment and a
+``specify`` path for every arc. The rise and fall delays of a path are the
+tt Liberty's ``cell_rise`` and ``cell_fall`` at the third transition and the
+third load, rounded to 1 ps.
+
+Accuracy against the kit
+------------------------
+
+``make kitref`` characterises sky130_fd_sc_hd__inv_1, nand2_1 and a21oi_1
+with the same code, on the netlists that ``signoff extract`` writes for the
+kit's layouts and on the kit's own load grids, and runs
+``signoff run signoff/kitref.toml``, whose reference check compares the
+tables with the kit's tt Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tables
+     - Entries
+     - Median error
+   * - Delay
+     - 588
+     - 6.56 %
+   * - Slew
+     - 588
+     - 6.75 %
+   * - All, the figure that ``signoff`` bounds at 10 %
+     - 1176
+     - 6.68 %
+
+The errors are largest on rising outputs. ngspice on the extracted layout
+gives inv_1 a median rising delay 25 % longer than the kit's table and
+nand2_1 one 18 % longer, while the falling delays lie within 5 %. A
+comparison of sutrack cells with the kit's Liberty therefore flatters the
+kit's rising edges.
+
+Gates against the kit
+---------------------
+
+The table gives the tt delays at an input transition of 0.053 ns into four
+INV_X1 inputs (7.97 fF), interpolated in each Liberty
+(``tclsh char/char.tcl compare``). The kit's figures are those of its own
+Liberty files, sky130_fd_sc_hd from the PDK and sky130_fd_sc_hs from the
+sky130hs platform of OpenROAD-flow-scripts. Where the kit splits an arc by
+``when``, the slowest is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - sutrack rise / fall (ps)
+     - hd rise / fall (ps)
+     - hs rise / fall (ps)
+   * - INV_X1 A to Y, inv_1
+     - 105.9 / 70.5
+     - 81.5 / 56.2
+     - 63.1 / 45.7
+   * - NAND2_X1 A to Y, nand2_1
+     - 115.0 / 103.6
+     - 89.7 / 73.8
+     - 67.7 / 60.1
+   * - NAND2_X1 B to Y, nand2_1
+     - 109.1 / 101.2
+     - 97.0 / 77.3
+     - 72.8 / 62.0
+   * - AOI21_X1 A1 to Y, a21oi_1
+     - 221.8 / 112.4
+     - 194.0 / 84.0
+     - 143.2 / 68.8
+   * - AOI21_X1 A2 to Y, a21oi_1
+     - 233.6 / 114.3
+     - 212.2 / 88.4
+     - 156.5 / 70.6
+   * - AOI21_X1 B1 to Y, a21oi_1
+     - 213.8 / 72.7
+     - 186.5 / 57.4
+     - 136.1 / 47.6
+
+The sutrack gates use the base nFET width of 0.36 um and pFETs of 0.62 um,
+against 0.65 um and 1.0 um in the kit's X1 cells, so they are slower into the
+same load and present about 2.0 fF per input.
+
+Run time
+--------
+
+``make lib`` characterises one corner after the other and prints, for each,
+the wall time, the summed ngspice transient time and the CPU time and peak
+memory of the sessions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall
+     - Transients
+     - Wall over transients
+     - ngspice CPU
+     - CPU per arc
+     - Peak memory
+   * - tt_025C_1v80
+     - 87 s
+     - 60.6 s
+     - 1.44
+     - 111.8 s
+     - 18.6 s
+     - 77 MB
+   * - ss_100C_1v60
+     - 88 s
+     - 63.1 s
+     - 1.39
+     - 114.0 s
+     - 19.0 s
+     - 77 MB
+
+About 8 s of every session goes to loading the model library, and the
+AOI21_X1 session is longer than the other two together, so on two cores one
+core idles for part of each corner. The target of 1.2 for wall over
+transient time is not met and is listed in ``signoff/pending``.
+
+The figures on this page come from ``.ci/run`` on a clean clone of commit
+0e4121a, restricted to two cores with ``taskset``: ``make lib`` for the run
+time, ``make kitref`` and the reference table that ``signoff`` wrote for
+the kit accuracy (median over delay and slew tables separately from that
+table), and ``tclsh char/char.tcl compare`` in that clone for the gate
+delays.
