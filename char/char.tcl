@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here procs.tcl]
+source [file join $root flow files.tcl]
 source [file join $here liberty.tcl]
 source [file join $here cells.tcl]
 source [file join $here corners.tcl]
@@ -15,20 +16,6 @@ set usage {usage:
 proc fail {message} {
     puts stderr "char: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc libraryOf {name} {

@@ -13,13 +13,7 @@ namespace eval charTest {
 }
 source [file join $charTest::root char procs.tcl]
 source [file join $charTest::root char liberty.tcl]
-
-proc charTest::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $charTest::root flow files.tcl]
 
 # a synthetic cell of tests/cases/char, characterised once without device models
 proc charTest::characterise {name cell} {
@@ -361,15 +355,15 @@ test char-6.4 {Verilog delays are the tables' entries at the reference point} -b
 } -result {1 1 1}
 
 test char-6.5 {area comes from the LEF SIZE of its macro} -body {
-    char::lefSize [charTest::slurp [file join $charTest::cases two.lef]] SECOND
+    char::lefSize [slurp [file join $charTest::cases two.lef]] SECOND
 } -result {1.440 3.330}
 
 test char-6.6 {a macro missing from the LEF fails} -body {
-    char::lefSize [charTest::slurp [file join $charTest::cases two.lef]] THIRD
+    char::lefSize [slurp [file join $charTest::cases two.lef]] THIRD
 } -returnCodes error -result {no SIZE for MACRO THIRD}
 
 test char-6.7 {a garbled SIZE fails} -body {
-    char::lefSize [charTest::slurp [file join $charTest::cases garbled-size.lef]] FIRST
+    char::lefSize [slurp [file join $charTest::cases garbled-size.lef]] FIRST
 } -returnCodes error -match glob -result {unreadable SIZE of FIRST*}
 
 test char-6.8 {interpolation on a grid point and between points by hand} -body {

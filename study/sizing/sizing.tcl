@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here procs.tcl]
+source [file join $root flow files.tcl]
 
 set usage "usage: tclsh study/sizing/sizing.tcl ?-jobs N?"
 set jobs {}
@@ -24,20 +25,6 @@ set checkLimit 0.002
 proc fail {message} {
     puts stderr "sizing: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # the deck's first line is its SPICE title, so the generated note goes there
