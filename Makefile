@@ -1,5 +1,6 @@
-CELLS := INV_X1 NAND2_X1 AOI21_X1 TAP_X1
-LOGIC_CELLS := INV_X1 NAND2_X1 AOI21_X1
+CELLS := INV_X1 NAND2_X1 AOI21_X1 DFF_TG_X1 TAP_X1
+# longest characterisation sessions first, so that make -j starts them first
+LOGIC_CELLS := DFF_TG_X1 AOI21_X1 NAND2_X1 INV_X1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 CONFIG := signoff/sutrack.toml
@@ -81,6 +82,8 @@ kitref:
 sizing:
 	$(MAKE) -C study/sizing -j $(CORES)
 
+# the fault clk_cap_halved patches lib/sutrack__tt_025C_1v80.lib, so it is
+# made again after the Liberty is committed
 commit-views: views lib
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/

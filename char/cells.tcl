@@ -22,6 +22,13 @@ set libraries {
                 inputs {A1 A2 B1}
                 outputs {Y {function "!((A1&A2)|B1)" max_capacitance 0.052}}
             }
+            DFF_TG_X1 {
+                kit dfxtp_1
+                clock CLK
+                inputs {D}
+                outputs {Q {function IQ max_capacitance 0.112}}
+                next_state D
+            }
         }
     }
     kitref {

@@ -3,6 +3,7 @@ set root [file dirname $here]
 source [file join $here procs.tcl]
 source [file join $root flow files.tcl]
 source [file join $here liberty.tcl]
+source [file join $here sequential.tcl]
 source [file join $here cells.tcl]
 source [file join $here corners.tcl]
 
@@ -53,6 +54,14 @@ proc flowHome {} {
     return $::env(FLOW_HOME)
 }
 
+# a flip-flop's timing arcs: clock to Q, setup, hold and the two pulse widths
+proc arcCount {cell} {
+    if {[dict exists $cell clock]} {
+        return 5
+    }
+    return [llength [char::arcs $cell]]
+}
+
 proc sessionFolder {corner cell} {
     return [file join $::root build char $corner $cell]
 }
@@ -73,13 +82,19 @@ proc run {libraryName cellName cornerName} {
     set folder [sessionFolder $cornerName $cellName]
     file delete -force $folder
     file mkdir $folder
-    if {[catch {
-        set ports [char::subcktPorts [slurp $netlist] $cellName]
-        set deck [char::deck $cellName $cell $corner $netlist $ports $models]
-    } message]} {
-        fail "$cellName: $message"
+    if {[catch {char::subcktPorts [slurp $netlist] $cellName} ports]} {
+        fail "$cellName: $ports"
     }
-    if {[catch {char::session $folder $deck} usage]} {
+    if {[dict exists $cell clock]} {
+        set status [catch {
+            char::flopSession $cellName $cell $corner $folder $netlist $ports $models
+        } usage]
+    } else {
+        set status [catch {
+            char::session $folder [char::deck $cellName $cell $corner $netlist $ports $models]
+        } usage]
+    }
+    if {$status} {
         fail "$cellName at $cornerName: $usage"
     }
     if {[catch {char::readResults [file join $folder result.txt] $cellName $cell} values]} {
@@ -88,7 +103,7 @@ proc run {libraryName cellName cornerName} {
     set runs [dict get $usage runs]
     set wall [dict get $usage wall_s]
     spill [file join $folder benchmark.txt] \
-        "arcs [llength [char::arcs $cell]]\n[join [lmap {key value} $usage {list $key $value}] \n]\n"
+        "arcs [arcCount $cell]\n[join [lmap {key value} $usage {list $key $value}] \n]\n"
     puts [format "char: %s at %s, %d transients, %.1f s" $cellName $cornerName $runs $wall]
 }
 
@@ -102,7 +117,11 @@ proc liberty {libraryName cornerName} {
         set folder [sessionFolder $cornerName $cellName]
         if {[catch {
             set values [char::readResults [file join $folder result.txt] $cellName $cell]
-            set figures [char::reduce $values $cell $corner]
+            if {[dict exists $cell clock]} {
+                set figures [char::reduceFlop $values $cell $corner]
+            } else {
+                set figures [char::reduce $values $cell $corner]
+            }
             set lefPath [string map [list {{cell}} $cellName {$PDK_ROOT} [pdkRoot]] \
                 [dict get $library lef]]
             if {[file pathtype $lefPath] eq "relative"} {
@@ -112,7 +131,11 @@ proc liberty {libraryName cornerName} {
         } message]} {
             fail "$cellName at $cornerName: $message"
         }
-        lappend lines {*}[char::cellLines $cellName $cell $figures [expr {$width * $height}]]
+        if {[dict exists $cell clock]} {
+            lappend lines {*}[char::flopLines $cellName $cell $figures [expr {$width * $height}]]
+        } else {
+            lappend lines {*}[char::cellLines $cellName $cell $figures [expr {$width * $height}]]
+        }
     }
     lappend lines "\}"
     set path [file join $::root build lib ${libraryName}__$cornerName.lib]
@@ -139,8 +162,56 @@ proc verilog {} {
     puts "char: wrote build/verilog"
 }
 
-# tt delays of the gates beside the kit's nearest cells, at the middle
-# transition and four INV_X1 inputs of load
+# rise and fall figures in ps of one cell of a Liberty: a gate's delay from
+# each input, a flip-flop's clock to Q, setup and hold; where the library
+# splits an arc by 'when', the slowest is taken
+proc figuresOf {library cellName cell transition load} {
+    set libraryCell [char::child $library cell $cellName]
+    set rows {}
+    if {[dict exists $cell clock]} {
+        set clock [dict get $cell clock]
+        set data [lindex [dict get $cell inputs] 0]
+        set output [lindex [dict keys [dict get $cell outputs]] 0]
+        set arcs [list "$clock to $output" [char::child $libraryCell pin $output] $clock \
+            {cell_rise cell_fall} $load]
+        foreach kind {setup hold} {
+            set pin [char::child $libraryCell pin $data]
+            set timings [lmap timing [char::timingsOf $pin $clock] {
+                expr {[dict get $timing attributes timing_type] eq "${kind}_rising"
+                    ? $timing : [continue]}
+            }]
+            lappend arcs "$kind $data" $timings {} {rise_constraint fall_constraint} $transition
+        }
+    } else {
+        set output [lindex [dict keys [dict get $cell outputs]] 0]
+        set arcs {}
+        foreach input [dict get $cell inputs] {
+            lappend arcs "$input to $output" [char::child $libraryCell pin $output] $input \
+                {cell_rise cell_fall} $load
+        }
+    }
+    foreach {label source input groups column} $arcs {
+        set timings [expr {$input eq "" ? $source : [char::timingsOf $source $input]}]
+        if {[llength $timings] == 0} {
+            error "no timing for $label"
+        }
+        set pair {}
+        foreach group $groups {
+            set slowest {}
+            foreach timing $timings {
+                set table [char::child $timing $group]
+                lappend slowest [char::lookup [char::indexOf $table index_1] \
+                    [char::indexOf $table index_2] [char::tableOf $table] $transition $column]
+            }
+            lappend pair [expr {1000 * [tcl::mathfunc::max {*}$slowest]}]
+        }
+        lappend rows [list $label {*}$pair]
+    }
+    return $rows
+}
+
+# tt figures of the sutrack cells beside the kit's nearest cells, at the
+# middle transition and four INV_X1 inputs of load
 
 proc compare {} {
     set transition [lindex [char::transitions] 2]
@@ -167,36 +238,27 @@ proc compare {} {
     }
     set inverter [char::child [char::child [dict get $libraries sutrack] cell INV_X1] pin A]
     set load [expr {4 * [dict get $inverter attributes capacitance]}]
-    puts [format "delays in ps at tt_025C_1v80, input transition %.4f ns, load %.2f fF (four INV_X1 inputs)" \
+    puts [format "tt_025C_1v80 in ps, transitions %.4f ns, load %.2f fF (four INV_X1 inputs)" \
         $transition [expr {1000 * $load}]]
-    puts [format "%-10s %-6s %15s %15s %15s" cell arc sutrack hd hs]
+    puts [format "%-10s %-10s %15s %15s %15s" cell arc sutrack hd hs]
     dict for {name cell} $cells {
-        foreach input [dict get $cell inputs] {
-            set row [format "%-10s %-6s" $name $input]
-            foreach {label path prefix} $sources {
-                set cellName [expr {$prefix eq "" ? $name : "$prefix[dict get $cell kit]"}]
-                if {[catch {
-                    set pin [char::child [char::child [dict get $libraries $label] cell $cellName] pin Y]
-                    set delays {}
-                    foreach group {cell_rise cell_fall} {
-                        set slowest {}
-                        foreach timing [char::timingsOf $pin $input] {
-                            set table [char::child $timing $group]
-                            lappend slowest [char::lookup [char::indexOf $table index_1] \
-                                [char::indexOf $table index_2] [char::tableOf $table] \
-                                $transition $load]
-                        }
-                        lappend delays [expr {1000 * [tcl::mathfunc::max {*}$slowest]}]
-                    }
-                } message]} {
-                    fail "$cellName: $message"
-                }
-                append row [format " %7.1f/%-7.1f" {*}$delays]
+        set columns {}
+        foreach {label path prefix} $sources {
+            set cellName [expr {$prefix eq "" ? $name : "$prefix[dict get $cell kit]"}]
+            if {[catch {figuresOf [dict get $libraries $label] $cellName $cell $transition $load} rows]} {
+                fail "$cellName: $rows"
+            }
+            lappend columns $rows
+        }
+        foreach first [lindex $columns 0] second [lindex $columns 1] third [lindex $columns 2] {
+            set row [format "%-10s %-10s" $name [lindex $first 0]]
+            foreach entry [list $first $second $third] {
+                append row [format " %7.1f/%-7.1f" {*}[lrange $entry 1 2]]
             }
             puts [string trimright $row]
         }
     }
-    puts "each entry is rise/fall of Y, the slowest of the arcs' 'when' states"
+    puts "each entry is rise/fall, the slowest of an arc's 'when' states; setup and hold at both transitions"
 }
 
 # wall time, transient time, CPU per arc and peak memory of a corner

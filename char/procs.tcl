@@ -3,6 +3,7 @@ namespace eval char {
     variable firstTransition 0.01
     variable lastTransition 1.5
     variable firstLoad 0.0005
+    variable constraintTransitions {0.01 0.5 1.5}
     variable thresholds {delay 0.5 low 0.2 high 0.8}
 
     # simulation timing in seconds; the settle time grows with the load and
@@ -10,7 +11,7 @@ namespace eval char {
     variable start 0.1e-9
     variable maxStep 5e-12
     variable settleFloor 0.5e-9
-    variable settleAtMaxLoad 20e-9
+    variable settleAtMaxLoad 10e-9
     variable settledShare 0.02
 
     # grid point of the pin capacitances and the Verilog delays
@@ -197,6 +198,9 @@ proc char::subcktPorts {text cellName} {
 # node of each port in the deck
 proc char::portNodes {ports cell} {
     set signals [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]]]
+    if {[dict exists $cell clock]} {
+        lappend signals [dict get $cell clock]
+    }
     set nodes {}
     foreach port $ports {
         switch -- $port {
@@ -399,12 +403,42 @@ proc char::session {folder deck} {
 
 # results
 
-# every line 'name value'; a missing, repeated, unknown or unparsable line fails
-proc char::parseResults {text cellName cell} {
+# every result name of a combinational cell
+proc char::combinationalKeys {cell} {
     variable points
-    set inputs [dict get $cell inputs]
-    set blockCount [llength [blocks $cell]]
-    set stateCount [expr {1 << [llength $inputs]}]
+    set keys {}
+    for {set state 0} {$state < (1 << [llength [dict get $cell inputs]])} {incr state} {
+        lappend keys leakage:$state
+    }
+    for {set block 0} {$block < [llength [blocks $cell]]} {incr block} {
+        foreach quantity {delay slew charge supply final} {
+            for {set row 0} {$row < $points} {incr row} {
+                for {set column 0} {$column < $points} {incr column} {
+                    foreach edge {rise fall} {
+                        lappend keys $quantity:$block:$row:$column:$edge
+                    }
+                }
+            }
+        }
+    }
+    return $keys
+}
+
+proc char::resultKeys {cell} {
+    if {[dict exists $cell clock]} {
+        return [flopKeys $cell]
+    }
+    return [combinationalKeys $cell]
+}
+
+# every line 'name value', between 'cell NAME' and 'end NAME'; a missing,
+# repeated, unknown or unparsable line fails
+proc char::parseResults {text cellName cell} {
+    set keys [resultKeys $cell]
+    set expected [dict create]
+    foreach key $keys {
+        dict set expected $key 1
+    }
     set values [dict create]
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "cell $cellName"} {
@@ -416,61 +450,25 @@ proc char::parseResults {text cellName cell} {
     set number 1
     foreach line [lrange $lines 1 end-1] {
         incr number
-        if {[llength [split [string trim $line]]] != 2} {
+        set words [split [string trim $line]]
+        if {[llength $words] != 2} {
             error "line $number is not 'name value': $line"
         }
-        lassign [split [string trim $line]] key value
+        lassign $words key value
+        if {![dict exists $expected $key]} {
+            error "line $number has an unknown name: $line"
+        }
         if {![string is double -strict $value]} {
             error "line $number has no number: $line"
-        }
-        set fields [split $key :]
-        switch -- [lindex $fields 0] {
-            leakage {
-                if {[llength $fields] != 2 || ![string is integer -strict [lindex $fields 1]]
-                        || [lindex $fields 1] < 0 || [lindex $fields 1] >= $stateCount} {
-                    error "line $number has an unknown name: $line"
-                }
-            }
-            delay - slew - charge - supply - final {
-                if {[llength $fields] != 5} {
-                    error "line $number has an unknown name: $line"
-                }
-                lassign $fields quantity block row column edge
-                if {![string is integer -strict $block] || $block < 0 || $block >= $blockCount
-                        || $edge ni {rise fall}} {
-                    error "line $number has an unknown name: $line"
-                }
-                if {[catch {gridIndex $row; gridIndex $column} message]} {
-                    error "line $number: $message"
-                }
-                set key [join [list $quantity $block [expr {$row}] [expr {$column}] $edge] :]
-            }
-            default {
-                error "line $number has an unknown name: $line"
-            }
         }
         if {[dict exists $values $key]} {
             error "line $number repeats $key"
         }
         dict set values $key $value
     }
-
-    for {set state 0} {$state < $stateCount} {incr state} {
-        if {![dict exists $values leakage:$state]} {
-            error "no leakage for input state $state"
-        }
-    }
-    for {set block 0} {$block < $blockCount} {incr block} {
-        foreach quantity {delay slew charge supply final} {
-            for {set row 0} {$row < $points} {incr row} {
-                for {set column 0} {$column < $points} {incr column} {
-                    foreach edge {rise fall} {
-                        if {![dict exists $values $quantity:$block:$row:$column:$edge]} {
-                            error "no $quantity for block $block, point $row $column, $edge"
-                        }
-                    }
-                }
-            }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "no result $key"
         }
     }
     return $values

@@ -294,7 +294,7 @@ test char-5.4 {a missing measurement fails} -body {
     set text [charTest::withResult [charTest::resultText RC_STAGE $charTest::rcCell] \
         supply:0:6:0:rise* ""]
     char::parseResults $text RC_STAGE $charTest::rcCell
-} -returnCodes error -result {no supply for block 0, point 6 0, rise}
+} -returnCodes error -result {no result supply:0:6:0:rise}
 
 test char-5.5 {a repeated line fails} -body {
     set text [charTest::resultText RC_STAGE $charTest::rcCell]
@@ -306,7 +306,7 @@ test char-5.6 {a grid index just past the end fails} -body {
     set text [charTest::withResult [charTest::resultText RC_STAGE $charTest::rcCell] \
         final:0:6:6:fall* "final:0:7:6:fall 0"]
     char::parseResults $text RC_STAGE $charTest::rcCell
-} -returnCodes error -match glob -result {line *: table index 7 lies outside 0 to 6}
+} -returnCodes error -match glob -result {line * has an unknown name: final:0:7:6:fall 0}
 
 test char-5.7 {results cut short fail} -body {
     set text [charTest::resultText RC_STAGE $charTest::rcCell]

@@ -1,0 +1,4 @@
+* a device line that lost its model
+.subckt SHORT CLK Q VGND VPWR
+XN1 Q CLK VGND
+.ends SHORT
