@@ -84,7 +84,7 @@ Figures
    * - Area
      - The LEF SIZE that Magic writes from the layout.
 
-The window of a grid point is the input ramp, plus 0.5 ns, plus 20 ns times
+The window of a grid point is the input ramp, plus 0.5 ns, plus 10 ns times
 the ratio of the load to max_capacitance. A result is refused when the
 output ends the window more than 2 % of VDD from its rail.
 
@@ -109,13 +109,62 @@ linear interpolation on the last two loads and rounded down.
      - 0.052
      - B1 to Y rising, through both pFET stacks
 
+Flip-flops
+----------
+
+A flip-flop's session drives one ngspice process through a pipe
+(``ngspice -p``), because a bisection decides each next run from the last.
+The models are loaded once, and every run sets its CLK and D waveforms and
+its load with ``alter`` and ends with ``destroy all``. Every run starts with
+a clock pulse that stores the opposite of the value under test, so that Q
+moves when the capture works.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - CLK to Q delay and slew
+     - 7 by 7 against CLK transition and load, storing 1 and 0 with D set
+       1.5 ns ahead
+   * - Q internal energy
+     - from the same runs, as for a gate, less the leakage of the stored state
+   * - Setup and hold
+     - 3 by 3 against CLK and D transition (0.01, 0.5 and 1.5 ns), for D
+       rising and falling, at the third load. The least offset between the
+       50 % points of D and CLK that still passes, found by bisection in 10
+       steps (about 2 ps for setup between -0.75 ns and 1.5 ns, 3 ps for
+       hold between -1.5 ns and 1.5 ns); the passing end is written
+   * - Pulse width
+     - the least high and low CLK pulse, between 50 % points, at the three
+       constraint transitions, with Q at max_capacitance, the larger for
+       storing 0 and 1. A pulse that passes at the clock ramp plus 1 ps
+       gives that width
+   * - Pin capacitance
+     - CLK from clock pulses with D held at 0 and at 1, D from D pulses
+       with CLK held low and high, at the third transition, the larger
+   * - Pin internal energy
+     - the same pulses, for each held level (``when`` of ``!D&!Q`` and
+       ``D&Q`` on CLK, ``!CLK`` and ``CLK`` on D)
+   * - Leakage
+     - the mean supply current over 1 ns, 2 ns after the inputs settle, in
+       each of the eight states of CLK, D and Q
+
+A trial of setup, hold or pulse width passes when Q is on the new value's
+side of 50 % at the CLK 50 % point plus 1.1 times the clock-to-Q delay of an
+ample setup, hold or width, stays there, and ends within 10 % of its rail.
+The trial runs on for twice that delay, so that a heavily loaded Q can reach
+its rail.
+
 Verilog
 -------
 
 Each Verilog model has the cell's function as a continuous assignment and a
 ``specify`` path for every arc. The rise and fall delays of a path are the
 tt Liberty's ``cell_rise`` and ``cell_fall`` at the third transition and the
-third load, rounded to 1 ps.
+third load, rounded to 1 ps. A flip-flop's model stores D at the rising edge
+of CLK, and its ``$setuphold`` and ``$width`` limits are the middle entries
+of the tt tables, the larger of rise and fall.
 
 Accuracy against the kit
 ------------------------
@@ -199,7 +248,8 @@ Run time
 
 ``make lib`` characterises one corner after the other and prints, for each,
 the wall time, the summed ngspice transient time and the CPU time and peak
-memory of the sessions.
+memory of the sessions. An arc is a timing arc of a gate, or one of the five
+of a flip-flop (clock to Q, setup, hold and the two pulse widths).
 
 .. list-table::
    :header-rows: 1
@@ -212,28 +262,28 @@ memory of the sessions.
      - CPU per arc
      - Peak memory
    * - tt_025C_1v80
-     - 87 s
-     - 60.6 s
-     - 1.44
-     - 111.8 s
-     - 18.6 s
+     - 215 s
+     - 234.5 s
+     - 0.92
+     - 300.5 s
+     - 27.3 s
      - 77 MB
    * - ss_100C_1v60
-     - 88 s
-     - 63.1 s
-     - 1.39
-     - 114.0 s
-     - 19.0 s
+     - 239 s
+     - 258.9 s
+     - 0.92
+     - 320.8 s
+     - 29.2 s
      - 77 MB
 
-About 8 s of every session goes to loading the model library, and the
-AOI21_X1 session is longer than the other two together, so on two cores one
-core idles for part of each corner. The target of 1.2 for wall over
-transient time is not met and is listed in ``signoff/pending``.
+The DFF_TG_X1 session takes most of each corner, and the three gate sessions
+share the second core with it. About 8 s of every session goes to loading
+the model library.
 
-The figures on this page come from ``.ci/run`` on a clean clone of commit
-0e4121a, restricted to two cores with ``taskset``: ``make lib`` for the run
-time, ``make kitref`` and the reference table that ``signoff`` wrote for
-the kit accuracy (median over delay and slew tables separately from that
-table), and ``tclsh char/char.tcl compare`` in that clone for the gate
-delays.
+The run time comes from ``.ci/run`` on a clean clone of commit f2823d2,
+restricted to two cores with ``taskset``. The kit accuracy comes from
+``make kitref`` in the clean-clone run of commit 0e4121a, and the median over
+delay and slew tables separately from the reference table that ``signoff``
+wrote there. The gate delays come from ``tclsh char/char.tcl compare`` on the
+Liberty of the f2823d2 run, which gives the same gate delays as that of
+0e4121a.

@@ -8,7 +8,7 @@ schematics or kit cells, not on sutrack layouts.
 
 The last column of each table names the test or run in this repository that
 covers a finding, or the release step that will cover it. This release is
-step 2.
+step 3.
 
 .. list-table:: Release steps
    :header-rows: 1
@@ -77,8 +77,13 @@ Ordinary operation
        column that includes the CLK charge. The hand-calculation tests place
        their capacitor on the CLK source, and the energy bench is
        ``[[bench]] clock_energy`` behind the locked stretch row.
-     - Release step 3 (DFF_TG_X1 bench and tests) and release step 6
-       (datasheets)
+     - ``study/energy/clock_energy.spice`` (``[[bench]] clock_energy``),
+       which counts the rising-edge charge of each clock source, and
+       ``tests/bench.test``, which runs it on stand-in flip-flops with
+       capacitors on the CLK source and on VPWR against a hand calculation.
+       In ``signoff run`` at f2823d2, DFF_TG_X1 gave 2.04 fF and 6.62 fJ on
+       its clock pin at tt (doc/flipflops.rst). The datasheet column of the
+       power-delay product comes with release step 6.
    * - R3. OpenSTA's clock power was zero without a tree and misleading
        with one
      - Two sky130_fd_sc_hd__dfxtp_1 on a clock driven from a port gave a
@@ -213,10 +218,9 @@ Budgets
      - ``make lib`` (char/): a 5 ps maximum step, ``destroy all`` after
        every run and ``make -j N``. It prints the wall time, the ngspice
        transient and CPU time and the peak memory of each corner. In
-       ``.ci/run`` on a clean clone of 0e4121a on two cores, the tt and ss
-       Liberty of the three gates took 87 s and 88 s, and the largest session
-       peaked at 77 MB (doc/characterisation.rst). The flip-flop sessions
-       that the finding is about come with release step 3.
+       ``.ci/run`` on a clean clone of f2823d2 on two cores, the tt and ss
+       Liberty of the three gates and DFF_TG_X1 took 215 s and 239 s, and
+       no session passed 77 MB (doc/characterisation.rst).
    * - R14. Tap spacing could be read as 28 um between taps in OpenROAD's
        terms
      - ``tapcell -distance 28`` places taps about 56 um apart in a row and
@@ -234,7 +238,7 @@ Cases from the second review
 
 A second review read the plan and the specification and found the four cases
 below without simulation. All four hold for the plan as written, by
-reasoning. None has been simulated yet, because DFF_SP18_X1 and the
+reasoning. None has been simulated on DFF_SP18_X1 yet, because it and the
 minimum-supply search are not built.
 
 .. list-table::
@@ -272,7 +276,12 @@ minimum-supply search are not built.
      - The sizing case and the capture bench also change D both ways while
        CLK is high, then apply the slowest falling edge, and require Q to
        hold until the next rising edge.
-     - Not built yet. Listed in signoff/pending as
+     - The capture bench (``study/energy/capture.spice``) changes D both
+       ways while CLK is high and then applies falling edges of 1.5 ns, and
+       judges Q until the next rising edge. It runs on DFF_TG_X1 since
+       release step 3, and ``tests/bench.test`` shows it failing a stand-in
+       flip-flop whose Q moves at the falling edge. The sizing case of
+       DFF_SP18_X1 is not built yet and is listed in signoff/pending as
        ``review2:2:sp18_falling_edge_race``.
    * - 3
      - Q is both the output and the feedback node of the slave. With Q at 0,

@@ -148,8 +148,8 @@ every 27.84 um along a row and staggers alternate rows by half of that, so
 that every cell lies within 15 um of a tap through its own row or a
 neighbouring row that shares its well.
 
-Cells of the first release
---------------------------
+Cells
+-----
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +170,10 @@ Cells of the first release
      - 4
      - 6.39
      - a21oi_1, 6.39
+   * - DFF_TG_X1
+     - 17
+     - 27.17
+     - dfxtp_1, 27.17
    * - TAP_X1
      - 1
      - 1.60
@@ -177,5 +181,5 @@ Cells of the first release
 
 The areas are the figures ``CELL.area_um2`` that ``signoff run
 signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
-cc533a3. The counterparts are the SIZE of each cell in the merged LEF of the
+cc533a3, and for DFF_TG_X1 of commit f2823d2. The counterparts are the SIZE of each cell in the merged LEF of the
 sky130hs platform of OpenROAD-flow-scripts.
