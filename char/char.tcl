@@ -169,9 +169,7 @@ proc figuresOf {library cellName cell transition load} {
     set libraryCell [char::child $library cell $cellName]
     set rows {}
     if {[dict exists $cell clock]} {
-        set clock [dict get $cell clock]
-        set data [lindex [dict get $cell inputs] 0]
-        set output [lindex [dict keys [dict get $cell outputs]] 0]
+        lassign [char::flopPins $cell] clock data output
         set arcs [list "$clock to $output" [char::child $libraryCell pin $output] $clock \
             {cell_rise cell_fall} $load]
         foreach kind {setup hold} {

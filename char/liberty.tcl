@@ -112,11 +112,8 @@ proc char::libraryHeader {name corner transitions} {
     return $lines
 }
 
-# the cell group of one characterised cell; figures come from char::reduce
-proc char::cellLines {name cell figures area} {
-    set transitions [transitions]
-    set inputs [dict get $cell inputs]
-    set leakage [dict get $figures leakage]
+# the opening of a cell group: area, leakage and supply pins
+proc char::cellHead {name area leakage} {
     set lines [list "    cell (\"$name\") \{" "        area : [fixed $area 4];"]
     lappend lines "        cell_leakage_power : [fixed [mean [lmap pair $leakage {lindex $pair 1}]] 10];"
     foreach pair $leakage {
@@ -132,6 +129,14 @@ proc char::cellLines {name cell figures area} {
             "            pg_type : \"$type\";" \
             "        \}"
     }
+    return $lines
+}
+
+# the cell group of one characterised cell; figures come from char::reduce
+proc char::cellLines {name cell figures area} {
+    set transitions [transitions]
+    set inputs [dict get $cell inputs]
+    set lines [cellHead $name $area [dict get $figures leakage]]
     foreach input $inputs {
         set rise [dict get $figures capacitance $input rise]
         set fall [dict get $figures capacitance $input fall]
@@ -193,29 +198,12 @@ proc char::valuesLine {values} {
 proc char::flopLines {name cell figures area} {
     variable constraintTransitions
     set transitions [transitions]
-    set clock [dict get $cell clock]
-    set data [lindex [dict get $cell inputs] 0]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
-    set leakage [dict get $figures leakage]
-    set lines [list "    cell (\"$name\") \{" "        area : [fixed $area 4];"]
-    lappend lines "        cell_leakage_power : [fixed [mean [lmap pair $leakage {lindex $pair 1}]] 10];"
-    foreach pair $leakage {
-        lassign $pair state power
-        lappend lines "        leakage_power () \{" \
-            "            when : \"[when $state]\";" \
-            "            value : [fixed $power 10];" \
-            "        \}"
-    }
+    lassign [flopPins $cell] clock data output
+    set lines [cellHead $name $area [dict get $figures leakage]]
     lappend lines "        ff (\"IQ\", \"IQ_N\") \{" \
         "            clocked_on : \"$clock\";" \
         "            next_state : \"[dict get $cell next_state]\";" \
         "        \}"
-    foreach {pin type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
-        lappend lines "        pg_pin (\"$pin\") \{" \
-            "            voltage_name : \"$pin\";" \
-            "            pg_type : \"$type\";" \
-            "        \}"
-    }
 
     foreach pin [list $clock $data] {
         set rise [dict get $figures capacitance $pin rise]
@@ -487,9 +475,7 @@ proc char::verilog {name cell library} {
 proc char::flopVerilog {name cell library} {
     variable reference
     lassign $reference row column
-    set clock [dict get $cell clock]
-    set data [lindex [dict get $cell inputs] 0]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lassign [flopPins $cell] clock data output
     set libraryCell [child $library cell $name]
     set timing [lindex [timingsOf [child $libraryCell pin $output] $clock] 0]
     set rise [tableValue [tableOf [child $timing cell_rise]] $row $column]

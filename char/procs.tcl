@@ -356,9 +356,8 @@ proc char::deck {name cell corner netlistPath ports models} {
     return "[join $lines \n]\n"
 }
 
-# one ngspice session in its own folder, on one thread; returns the run
-# count, the summed transient time and the process's CPU time and peak memory
-proc char::session {folder deck} {
+# a session's folder with its deck, on one thread
+proc char::prepareSession {folder deck} {
     file mkdir $folder
     foreach {name text} [list deck.spice $deck .spiceinit \
             "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"] {
@@ -368,6 +367,25 @@ proc char::session {folder deck} {
     }
     file delete [file join $folder result.txt]
     set ::env(OMP_NUM_THREADS) 1
+}
+
+# CPU time, wall time and peak memory that /usr/bin/time wrote
+proc char::readUsage {folder} {
+    set channel [open [file join $folder usage.txt]]
+    set usage [read $channel]
+    close $channel
+    if {![regexp {peak_kb (\d+)} $usage -> peak]
+            || ![regexp {cpu_s (\S+) (\S+)} $usage -> user system]
+            || ![regexp {wall_s (\S+)} $usage -> wall]} {
+        error "unreadable [file join $folder usage.txt]"
+    }
+    return [dict create cpu_s [expr {$user + $system}] wall_s $wall peak_kb $peak]
+}
+
+# one ngspice session in its own folder; returns the run count, the summed
+# transient time and the process's CPU time and peak memory
+proc char::session {folder deck} {
+    prepareSession $folder $deck
     set here [pwd]
     cd $folder
     set status [catch {
@@ -379,14 +397,6 @@ proc char::session {folder deck} {
         error "ngspice failed ($message), see [file join $folder ngspice.log]"
     }
 
-    set channel [open [file join $folder usage.txt]]
-    set usage [read $channel]
-    close $channel
-    if {![regexp {peak_kb (\d+)} $usage -> peak]
-            || ![regexp {cpu_s (\S+) (\S+)} $usage -> user system]
-            || ![regexp {wall_s (\S+)} $usage -> wall]} {
-        error "unreadable [file join $folder usage.txt]"
-    }
     set transient 0.0
     set runs 0
     set channel [open [file join $folder ngspice.log]]
@@ -397,8 +407,7 @@ proc char::session {folder deck} {
         }
     }
     close $channel
-    return [dict create runs $runs transient_s $transient \
-        cpu_s [expr {$user + $system}] wall_s $wall peak_kb $peak]
+    return [dict merge [dict create runs $runs transient_s $transient] [readUsage $folder]]
 }
 
 # results

@@ -10,15 +10,7 @@ namespace eval char {
 # ngspice session in pipe mode
 
 proc char::pipeOpen {folder deck} {
-    file mkdir $folder
-    foreach {name text} [list deck.spice $deck .spiceinit \
-            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"] {
-        set channel [open [file join $folder $name] w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-    file delete [file join $folder result.txt]
-    set ::env(OMP_NUM_THREADS) 1
+    prepareSession $folder $deck
     set here [pwd]
     cd $folder
     set channel [open [list | /usr/bin/time -o usage.txt \
@@ -83,20 +75,11 @@ proc char::pipeClose {} {
     puts $channel quit
     set status [catch {close $channel} message]
     close [dict get $pipe log]
-    set folder [dict get $pipe folder]
-    set channel [open [file join $folder usage.txt]]
-    set usage [read $channel]
-    close $channel
-    if {![regexp {peak_kb (\d+)} $usage -> peak]
-            || ![regexp {cpu_s (\S+) (\S+)} $usage -> user system]
-            || ![regexp {wall_s (\S+)} $usage -> wall]} {
-        error "unreadable [file join $folder usage.txt] ($message)"
-    }
     if {$status && ![string match "*exited abnormally*" $message]} {
         error "ngspice failed: $message"
     }
-    return [dict create runs [dict get $pipe runs] transient_s [dict get $pipe transient] \
-        cpu_s [expr {$user + $system}] wall_s $wall peak_kb $peak]
+    return [dict merge [dict create runs [dict get $pipe runs] \
+        transient_s [dict get $pipe transient]] [readUsage [dict get $pipe folder]]]
 }
 
 # bisection
@@ -120,6 +103,12 @@ proc char::bisect {passes low high steps} {
         }
     }
     return $high
+}
+
+# clock, data and output pin of a flip-flop
+proc char::flopPins {cell} {
+    return [list [dict get $cell clock] [lindex [dict get $cell inputs] 0] \
+        [lindex [dict keys [dict get $cell outputs]] 0]]
 }
 
 # waveforms
@@ -148,9 +137,10 @@ proc char::pwl {level edges} {
 # measures is a list {name command} of ngspice measurements to return
 proc char::flopRun {cell clock data load stop measures} {
     variable maxStep
+    lassign [flopPins $cell] clockPin dataPin
     set commands [list \
-        "alter @v[dict get $cell clock]\[pwl\] = [pwl {*}$clock]" \
-        "alter @v[lindex [dict get $cell inputs] 0]\[pwl\] = [pwl {*}$data]"]
+        "alter @v$clockPin\[pwl\] = [pwl {*}$clock]" \
+        "alter @v$dataPin\[pwl\] = [pwl {*}$data]"]
     foreach output [dict keys [dict get $cell outputs]] {
         lappend commands "alter cload$output = [num [expr {$load * 1e-12}]]"
     }
@@ -265,8 +255,7 @@ proc char::clockToQ {cell corner value clockTransition load kind offset
         dataTransition} {
     variable thresholds
     set vdd [dict get $corner vdd]
-    set clock [dict get $cell clock]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lassign [flopPins $cell] clock data output
     set maxCapacitance [dict get $cell outputs $output max_capacitance]
     set waves [waves $kind $vdd $value $offset [ramp $clockTransition] [ramp $dataTransition]]
     set stop [expr {[dict get $waves end] + [settle $load $maxCapacitance]}]
@@ -315,7 +304,7 @@ proc char::trial {cell corner value clockTransition dataTransition load kind
     variable degrade
     variable margin
     set vdd [dict get $corner vdd]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lassign [flopPins $cell] clock data output
     set waves [waves $kind $vdd $value $offset [ramp $clockTransition] [ramp $dataTransition]]
     set check [num [expr {[dict get $waves clockMid] + $degrade * $reference}]]
     set stop [expr {max([dict get $waves end], $check) + 2 * ($margin + $reference)}]
@@ -360,9 +349,7 @@ proc char::pinPulse {cell corner pin level transition load} {
     variable dataMove
     variable margin
     set vdd [dict get $corner vdd]
-    set clock [dict get $cell clock]
-    set data [lindex [dict get $cell inputs] 0]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lassign [flopPins $cell] clock data output
     set maxCapacitance [dict get $cell outputs $output max_capacitance]
     set edgeRamp [ramp $transition]
     set window [expr {$edgeRamp + [settle $load $maxCapacitance]}]
@@ -402,10 +389,8 @@ proc char::flopLeakage {cell corner state} {
     variable dataMove
     variable margin
     set vdd [dict get $corner vdd]
-    set clock [dict get $cell clock]
-    set data [lindex [dict get $cell inputs] 0]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
-    set stored [dict get $state Q]
+    lassign [flopPins $cell] clock data output
+    set stored [dict get $state $output]
     set first [list [list [expr {$margin / 5}] [fastRamp] $vdd]]
     if {![dict get $state $clock]} {
         lappend first [list $margin [fastRamp] 0]
@@ -426,8 +411,7 @@ proc char::flopLeakage {cell corner state} {
 
 # the states of a flip-flop's leakage, clock first
 proc char::flopStates {cell} {
-    return [states [list [dict get $cell clock] {*}[dict get $cell inputs] \
-        {*}[dict keys [dict get $cell outputs]]]]
+    return [states [flopPins $cell]]
 }
 
 # every figure of a flip-flop at one corner, as result lines
@@ -436,7 +420,7 @@ proc char::flopSession {name cell corner folder netlistPath ports models} {
     variable ample
     variable constraintTransitions
     pipeOpen $folder [flopDeck $name $cell $corner $netlistPath $ports $models]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lassign [flopPins $cell] clock data output
     set loads [loads [dict get $cell outputs $output max_capacitance]]
     set referenceLoad [lindex $loads [lindex $reference 1]]
     set transitions [transitions]
@@ -498,8 +482,7 @@ proc char::flopSession {name cell corner folder netlistPath ports models} {
     }
 
     # pin energy and capacitance with Q held
-    foreach pin [list [dict get $cell clock] [lindex [dict get $cell inputs] 0]] \
-            kind {clockpin datapin} {
+    foreach pin [list $clock $data] kind {clockpin datapin} {
         foreach level {0 1} {
             set row 0
             foreach transition $transitions {
@@ -587,9 +570,7 @@ proc char::reduceFlop {values cell corner} {
     variable constraintTransitions
     variable settledShare
     set vdd [dict get $corner vdd]
-    set clock [dict get $cell clock]
-    set data [lindex [dict get $cell inputs] 0]
-    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lassign [flopPins $cell] clock data output
     set loads [loads [dict get $cell outputs $output max_capacitance]]
     set count [llength $constraintTransitions]
 
@@ -677,7 +658,7 @@ proc char::reduceFlop {values cell corner} {
 
 # leakage power in W of one state of CLK, D and Q
 proc char::stateLeakage {leakage cell clockLevel dataLevel stored} {
-    set state [list [dict get $cell clock] $clockLevel [lindex [dict get $cell inputs] 0] $dataLevel \
-        [lindex [dict keys [dict get $cell outputs]] 0] $stored]
+    lassign [flopPins $cell] clock data output
+    set state [list $clock $clockLevel $data $dataLevel $output $stored]
     return [expr {[leakageOf $leakage $state] * 1e-9}]
 }
