@@ -1,6 +1,6 @@
-CELLS := INV_X1 NAND2_X1 AOI21_X1 DFF_TG_X1 TAP_X1
+CELLS := INV_X1 NAND2_X1 AOI21_X1 DFF_TG_X1 DFF_SP18_X1 TAP_X1
 # longest characterisation sessions first, so that make -j starts them first
-LOGIC_CELLS := DFF_TG_X1 AOI21_X1 NAND2_X1 INV_X1
+LOGIC_CELLS := DFF_SP18_X1 DFF_TG_X1 AOI21_X1 NAND2_X1 INV_X1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 CONFIG := signoff/sutrack.toml
@@ -21,7 +21,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views extract lib verilog kitref sizing commit-views test pins signoff clean
+.PHONY: all views extract lib verilog kitref sizing sizing-sp18 commit-views test pins signoff clean
 
 all: views extract lib
 
@@ -79,8 +79,13 @@ kitref:
 	tclsh char/char.tcl benchmark kitref $$start tt_025C_1v80
 	@signoff run $(KITREF_CONFIG)
 
-sizing:
+# the race study scales the drawn NAND pull-down of DFF_SP18_X1 to each width
+sizing: extract
+	tclsh study/sizing/race.tcl -jobs $(CORES) -widths "1.44 1.8 2.16 2.88"
 	$(MAKE) -C study/sizing -j $(CORES)
+
+sizing-sp18: extract
+	tclsh study/sizing/race.tcl -jobs $(CORES)
 
 # the fault clk_cap_halved patches lib/sutrack__tt_025C_1v80.lib, so it is
 # made again after the Liberty is committed
@@ -93,6 +98,7 @@ test:
 	$(call timed,views and extraction,$(MAKE) --no-print-directory -j $(CORES) views extract)
 	$(call timed,liberty at tt and ss,$(MAKE) --no-print-directory lib)
 	$(call timed,own tests,tclsh tests/all.tcl)
+	$(call timed,race sizing,$(MAKE) --no-print-directory sizing-sp18)
 	$(call timed,pin access,$(MAKE) --no-print-directory pins)
 	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)
 	$(call timed,kit reference,$(MAKE) --no-print-directory kitref)

@@ -29,6 +29,13 @@ set libraries {
                 outputs {Q {function IQ max_capacitance 0.112}}
                 next_state D
             }
+            DFF_SP18_X1 {
+                kit dfxtp_1
+                clock CLK
+                inputs {D}
+                outputs {Q {function IQ max_capacitance 0.112}}
+                next_state D
+            }
         }
     }
     kitref {

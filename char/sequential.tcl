@@ -135,8 +135,11 @@ proc char::pwl {level edges} {
 
 # one transient of a flip-flop; clock and data are {level edges}, and
 # measures is a list {name command} of ngspice measurements to return
-proc char::flopRun {cell clock data load stop measures} {
+proc char::flopRun {cell clock data load stop measures {step ""}} {
     variable maxStep
+    if {$step eq ""} {
+        set step $maxStep
+    }
     lassign [flopPins $cell] clockPin dataPin
     set commands [list \
         "alter @v$clockPin\[pwl\] = [pwl {*}$clock]" \
@@ -144,7 +147,7 @@ proc char::flopRun {cell clock data load stop measures} {
     foreach output [dict keys [dict get $cell outputs]] {
         lappend commands "alter cload$output = [num [expr {$load * 1e-12}]]"
     }
-    lappend commands "tran 1p [num [expr {$stop + 10e-12}]] 0 [num $maxStep]" "rusage trantime"
+    lappend commands "tran 1p [num [expr {$stop + 10e-12}]] 0 [num $step]" "rusage trantime"
     foreach {name command} $measures {
         lappend commands "meas tran $name $command"
     }
@@ -178,12 +181,15 @@ proc char::flopDeck {name cell corner netlistPath ports models} {
 # timing of the runs, in seconds
 
 namespace eval char {
-    # a first clock pulse stores the opposite of the value under test
+    # a first clock pulse stores the opposite of the value under test; it
+    # stays high longer with a heavier Q, because DFF_SP18_X1 loses the value
+    # that it stores when CLK falls before Q has crossed
     variable firstRise 0.1e-9
-    variable firstFall 1.1e-9
-    variable dataMove 1.3e-9
+    variable firstHigh 1e-9
+    variable firstHighAtMaxLoad 6e-9
     variable margin 0.5e-9
-    variable ample {setup 1.5e-9 hold 1.5e-9 high 3e-9 low 3e-9}
+    variable leakageRun {100e-6 20e-6 1e-6}
+    variable ample {setup 1.5e-9 hold 1.5e-9 high 8e-9 low 8e-9}
     variable lowest {setup -0.75e-9 hold -1.5e-9}
 }
 
@@ -196,18 +202,25 @@ proc char::fastRamp {} {
     return [ramp $firstTransition]
 }
 
+# times of the first pulse's edges and of the first move of D after it
+proc char::firstPulse {load maxCapacitance} {
+    variable firstRise
+    variable firstHigh
+    variable firstHighAtMaxLoad
+    set fall [expr {$firstRise + $firstHigh + $firstHighAtMaxLoad * $load / $maxCapacitance}]
+    return [dict create rise $firstRise fall $fall move [expr {$fall + 0.2e-9}]]
+}
+
 # CLK and D of one capture of value: setup and hold place the D edge at
 # offset from the clock's 50 % point, high and low make a clock pulse of
 # width offset between 50 % points
-proc char::waves {kind vdd value offset clockRamp dataRamp} {
-    variable firstRise
-    variable firstFall
-    variable dataMove
+proc char::waves {kind vdd value offset clockRamp dataRamp firstPulse} {
     variable margin
+    set dataMove [dict get $firstPulse move]
     set level [expr {$value * $vdd}]
     set other [expr {(1 - $value) * $vdd}]
-    set first [list [list $firstRise [fastRamp] $vdd]]
-    set firstLow [concat $first [list [list $firstFall [fastRamp] 0]]]
+    set first [list [list [dict get $firstPulse rise] [fastRamp] $vdd]]
+    set firstLow [concat $first [list [list [dict get $firstPulse fall] [fastRamp] 0]]]
     switch -- $kind {
         setup {
             set clockStart [expr {$dataMove + $margin + max($offset, 0.0) + $dataRamp}]
@@ -257,7 +270,8 @@ proc char::clockToQ {cell corner value clockTransition load kind offset
     set vdd [dict get $corner vdd]
     lassign [flopPins $cell] clock data output
     set maxCapacitance [dict get $cell outputs $output max_capacitance]
-    set waves [waves $kind $vdd $value $offset [ramp $clockTransition] [ramp $dataTransition]]
+    set waves [waves $kind $vdd $value $offset [ramp $clockTransition] [ramp $dataTransition] \
+        [firstPulse $load $maxCapacitance]]
     set stop [expr {[dict get $waves end] + [settle $load $maxCapacitance]}]
     set from [num [dict get $waves clockStart]]
     set mid [num [expr {[dict get $thresholds delay] * $vdd}]]
@@ -305,7 +319,8 @@ proc char::trial {cell corner value clockTransition dataTransition load kind
     variable margin
     set vdd [dict get $corner vdd]
     lassign [flopPins $cell] clock data output
-    set waves [waves $kind $vdd $value $offset [ramp $clockTransition] [ramp $dataTransition]]
+    set waves [waves $kind $vdd $value $offset [ramp $clockTransition] [ramp $dataTransition] \
+        [firstPulse $load [dict get $cell outputs $output max_capacitance]]]
     set check [num [expr {[dict get $waves clockMid] + $degrade * $reference}]]
     set stop [expr {max([dict get $waves end], $check) + 2 * ($margin + $reference)}]
     set values [flopRun $cell [dict get $waves clock] [dict get $waves data] $load $stop \
@@ -346,26 +361,26 @@ proc char::constraint {cell corner value clockTransition dataTransition load kin
 # energy runs with no capture: a clock pulse with D held, or a D pulse with
 # the clock held; each edge has a window of its own
 proc char::pinPulse {cell corner pin level transition load} {
-    variable dataMove
     variable margin
     set vdd [dict get $corner vdd]
     lassign [flopPins $cell] clock data output
     set maxCapacitance [dict get $cell outputs $output max_capacitance]
     set edgeRamp [ramp $transition]
     set window [expr {$edgeRamp + [settle $load $maxCapacitance]}]
-    set rise [expr {$dataMove + $margin}]
+    set firstPulse [firstPulse $load $maxCapacitance]
+    set rise [expr {[dict get $firstPulse move] + $margin}]
     set fall [expr {$rise + $window}]
     set stop [expr {$fall + $window}]
-    set first [list [list [expr {$margin / 5}] [fastRamp] $vdd]]
+    set first [list [list [dict get $firstPulse rise] [fastRamp] $vdd]]
+    set firstLow [concat $first [list [list [dict get $firstPulse fall] [fastRamp] 0]]]
     set pulse [list [list $rise $edgeRamp $vdd] [list $fall $edgeRamp 0]]
     if {$pin eq $clock} {
         set held [expr {$level * $vdd}]
-        set clockWave [list 0 [concat $first [list [list $margin [fastRamp] 0]] $pulse]]
+        set clockWave [list 0 [concat $firstLow $pulse]]
         set dataWave [list $held {}]
         set expected $level
     } else {
-        set clockWave [list 0 [expr {$level ? $first
-            : [concat $first [list [list $margin [fastRamp] 0]]]}]]
+        set clockWave [list 0 [expr {$level ? $first : $firstLow}]]
         set dataWave [list 0 $pulse]
         set expected 0
     }
@@ -384,24 +399,29 @@ proc char::pinPulse {cell corner pin level transition load} {
     return $values
 }
 
-# supply current in a state of CLK, D and Q
+# supply current in a state of CLK, D and Q; the inner nodes of a stack
+# settle through devices that are off, so the run lasts 100 us with steps of
+# up to 1 us and the current is averaged over its last 20 us
 proc char::flopLeakage {cell corner state} {
-    variable dataMove
-    variable margin
+    variable leakageRun
     set vdd [dict get $corner vdd]
     lassign [flopPins $cell] clock data output
     set stored [dict get $state $output]
-    set first [list [list [expr {$margin / 5}] [fastRamp] $vdd]]
+    set maxCapacitance [dict get $cell outputs $output max_capacitance]
+    set load [lindex [loads $maxCapacitance] 0]
+    set firstPulse [firstPulse $load $maxCapacitance]
+    set dataMove [dict get $firstPulse move]
+    set first [list [list [dict get $firstPulse rise] [fastRamp] $vdd]]
     if {![dict get $state $clock]} {
-        lappend first [list $margin [fastRamp] 0]
+        lappend first [list [dict get $firstPulse fall] [fastRamp] 0]
     }
-    set stop [expr {$dataMove + 6 * $margin}]
+    lassign $leakageRun stop average step
     set values [flopRun $cell [list 0 $first] \
         [list [expr {$stored * $vdd}] [list [list $dataMove [fastRamp] \
             [expr {[dict get $state $data] * $vdd}]]]] \
-        [lindex [loads [dict get $cell outputs $output max_capacitance]] 0] $stop \
-        [list current "avg i(vsupply) from=[num [expr {$stop - 2 * $margin}]] to=[num $stop]" \
-            final "find v($output) at=[num $stop]"]]
+        $load $stop \
+        [list current "avg i(vsupply) from=[num [expr {$stop - $average}]] to=[num $stop]" \
+            final "find v($output) at=[num $stop]"] $step]
     set final [dict get $values final]
     if {![passRule $stored $vdd $final $final $final]} {
         error "Q does not hold $stored in state [when $state]"

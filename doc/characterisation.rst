@@ -117,7 +117,9 @@ A flip-flop's session drives one ngspice process through a pipe
 The models are loaded once, and every run sets its CLK and D waveforms and
 its load with ``alter`` and ends with ``destroy all``. Every run starts with
 a clock pulse that stores the opposite of the value under test, so that Q
-moves when the capture works.
+moves when the capture works. That pulse is 1 ns high plus 6 ns times the
+ratio of the load to max_capacitance, because DFF_SP18_X1 loses a value that
+it stores when CLK falls before a heavily loaded Q has crossed.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +140,8 @@ moves when the capture works.
    * - Pulse width
      - the least high and low CLK pulse, between 50 % points, at the three
        constraint transitions, with Q at max_capacitance, the larger for
-       storing 0 and 1. A pulse that passes at the clock ramp plus 1 ps
-       gives that width
+       storing 0 and 1, by bisection in 10 steps up to 8 ns (about 8 ps). A
+       pulse that passes at the clock ramp plus 1 ps gives that width
    * - Pin capacitance
      - CLK from clock pulses with D held at 0 and at 1, D from D pulses
        with CLK held low and high, at the third transition, the larger
@@ -147,8 +149,10 @@ moves when the capture works.
      - the same pulses, for each held level (``when`` of ``!D&!Q`` and
        ``D&Q`` on CLK, ``!CLK`` and ``CLK`` on D)
    * - Leakage
-     - the mean supply current over 1 ns, 2 ns after the inputs settle, in
-       each of the eight states of CLK, D and Q
+     - the mean supply current from 80 us to 100 us of a run with steps of
+       up to 1 us, in each of the eight states of CLK, D and Q; the inner
+       nodes of a transistor stack settle through devices that are off, and
+       a few nanoseconds after the inputs they still draw tens of nA
 
 A trial of setup, hold or pulse width passes when Q is on the new value's
 side of 50 % at the CLK 50 % point plus 1.1 times the clock-to-Q delay of an

@@ -8,7 +8,7 @@ schematics or kit cells, not on sutrack layouts.
 
 The last column of each table names the test or run in this repository that
 covers a finding, or the release step that will cover it. This release is
-step 3.
+step 4.
 
 .. list-table:: Release steps
    :header-rows: 1
@@ -130,7 +130,12 @@ Limits, errors and mode changes
        max_transition is capped and doc/vmin.rst states that the race sets
        the minimum supply. A race-free 18-transistor arrangement may replace
        the netlist.
-     - Release step 4
+     - ``make sizing-sp18`` (study/sizing/race.tcl) in CI: the rising-edge
+       race and both falling-edge cases at a 1.5 ns clock edge, tt, ss,
+       ff, sf and fs, -40 C and 125 C, 1.6 V, 1.8 V and 1.95 V, on the
+       extracted netlist. With M3 and M4 at 2.52 um all 90 cases pass
+       (doc/sizing.rst). The supply steps of the minimum-supply search come
+       with release step 7.
    * - R6. ``make compare`` failed on RTL with library cells
      - The same case as R4, found independently.
      - High
@@ -238,8 +243,8 @@ Cases from the second review
 
 A second review read the plan and the specification and found the four cases
 below without simulation. All four hold for the plan as written, by
-reasoning. None has been simulated on DFF_SP18_X1 yet, because it and the
-minimum-supply search are not built.
+reasoning. The first three are simulated on DFF_SP18_X1 since release step
+4, and the fourth waits for the minimum-supply search.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +267,11 @@ minimum-supply search are not built.
      - The NAND stage of DFF_SP18_X1 (M3, M4) is sized on the extracted
        netlist with mismatch samples at sf, -40 C and the slowest allowed
        clock edge. That capture case runs in CI as a check of its own.
-     - Not built yet. Listed in signoff/pending as
-       ``review2:1:sp18_race_mismatch_sf_cold``.
+     - ``make sizing-sp18`` runs the rising-edge race under mismatch
+       (sf_mm, -40 C, 1.5 ns clock edges, 30 samples with seeds 1 to 30) at
+       1.6 V, 1.8 V and 1.95 V on the extracted netlist in CI. At the drawn
+       2.52 um all 90 samples capture, and at 2.16 um four at 1.6 V do not
+       (doc/sizing.rst).
    * - 2
      - With M3 and M4 at six times the base width and Q at 1, D falls while
        CLK is high and CLK then falls slowly. L1 is held low only by M9,
@@ -278,11 +286,11 @@ minimum-supply search are not built.
        hold until the next rising edge.
      - The capture bench (``study/energy/capture.spice``) changes D both
        ways while CLK is high and then applies falling edges of 1.5 ns, and
-       judges Q until the next rising edge. It runs on DFF_TG_X1 since
-       release step 3, and ``tests/bench.test`` shows it failing a stand-in
-       flip-flop whose Q moves at the falling edge. The sizing case of
-       DFF_SP18_X1 is not built yet and is listed in signoff/pending as
-       ``review2:2:sp18_falling_edge_race``.
+       judges Q until the next rising edge, on both flip-flops, and
+       ``tests/bench.test`` shows it failing a stand-in flip-flop whose Q
+       moves at the falling edge. ``make sizing-sp18`` repeats both
+       directions at every corner of the race study, and all 60 cases pass
+       at the drawn widths.
    * - 3
      - Q is both the output and the feedback node of the slave. With Q at 0,
        D at 1 and Q loaded to max_capacitance, M15 pulls L3 low at the
@@ -296,8 +304,13 @@ minimum-supply search are not built.
      - The minimum high pulse width of DFF_SP18_X1 is measured with Q at
        max_capacitance for both captured values, and that value is written
        in the Liberty.
-     - Not built yet. Listed in signoff/pending as
-       ``review2:3:sp18_pulse_width_loaded``.
+     - The characteriser measures the minimum pulse widths of every
+       flip-flop with Q at max_capacitance, storing 0 and 1, and writes the
+       larger (char/sequential.tcl). For DFF_SP18_X1 at 10 ps clock edges
+       the high pulse is 0.84 ns at tt and 1.23 ns at ss, against 0.13 ns
+       and 0.23 ns for DFF_TG_X1, so the case holds. ``signoff`` judges
+       the pulse at a lighter load and finds the cell working 30 % short of
+       that width, which signoff/pending lists as a 'tool:' row.
    * - 4
      - The lowest supply at which every corner passes and the highest of
        the corners' single minima differ when a corner is non-monotonic.

@@ -80,6 +80,70 @@ Magic extracts 14.4 fF of wiring capacitance, 3.7 fF of it on clkn and
 schematic alone gives, so the figures below are all taken on the extracted
 netlist.
 
+DFF_SP18_X1
+-----------
+
+DFF_SP18_X1 is the 18-transistor single-phase-clocked flip-flop of the
+study (Section 2.2.3, after Cai et al., IEEE JSSC 2019). The text copy of
+the study has no schematic, so the netlist was built from the node behaviour
+that the study gives in Sections 2.2.3 and 3.4.3. Node L4 of the study is Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Function
+   * - NAND
+     - M1, M2 (p, gates CLK and l1), M3, M4 (n in series, gates CLK and l1)
+     - l2 = !(CLK & l1)
+   * - Master
+     - M5 (p, gate l2), M6, M7 (p in series, gates D and CLK), M8 (n, gate
+       D, to f), M9, M10 (n in series, gates CLK and Q, to f)
+     - l1 = !D while CLK is low, held while CLK is high
+   * - Shared foot
+     - M11 (n, gate l2)
+     - f = VGND while l2 is high
+   * - Slave
+     - M12 (p, gate l2), M13, M14 (p in series, gates CLK and Q), M15, M16
+       (n in parallel, gates CLK and Q, to f)
+     - l3 = l2 after a rising edge, held otherwise
+   * - Output
+     - M17, M18
+     - Q = !l3
+
+While CLK is low, l1 = !D, l2 is high and the slave holds through M13, M14
+and M16. At the rising edge l2 falls to the stored D, l3 = !l2 and Q
+follows. Six transistors are clock-loaded (M1, M3, M7, M9, M13 and M15), all
+with their gates on CLK itself, as ``study/energy/clockload.tcl`` counts.
+
+The cell has a race at the rising edge. With Q at 1 and D low, l1 can
+discharge through M9, M10 and M11 before l2 falls, and Q then stays at 1.
+M3 and M4 are therefore 2.52 um each (``sky130_fd_pr__nfet_01v8``), seven
+times the base width, and every other device takes the uniform sizing. The
+width comes from the race study of ``doc/sizing.rst``, which runs the
+extracted netlist at every process corner, -40 C and 125 C and 1.6 V to
+1.95 V with 1.5 ns clock edges, and under mismatch at sf and -40 C. At
+2.16 um four of the thirty mismatch samples at 1.6 V lose the race, and at
+2.52 um none does. ``make sizing-sp18`` runs the same cases on the drawn
+layout in CI.
+
+Q is both the output and the slave's feedback node. When a value is stored
+and CLK falls before Q has crossed, M14 and M16 restore the old value, so the
+minimum high pulse width grows with the load on Q. The Liberty gives it with
+Q at max_capacitance, for storing 0 and 1, the larger of the two.
+
+The layout is 15 sites wide (7.20 um by 3.33 um, 23.98 um2), against 20.02
+um2 for sky130_fd_sc_hd__dfxtp_1 and 27.17 um2 for DFF_TG_X1. M3 and M4 are
+three fingers of 0.84 um each in one strip, the other nFETs sit in a second
+strip and the output inverter in a third. l1 runs in li1 only and l2 in li1
+with one short met1 hop. CLK, Q, l3 and f each have one met1 track. The
+thirteen nFET fingers need about 5.7 um of diffusion in one row against 5.5
+um in 12 sites, and four of the diffusion nets touch an odd number of device
+sides, so they cannot be chained in one strip. Twelve sites were not
+reached, and this is listed in ``signoff/pending``. Magic extracts 11.4 fF
+of wiring capacitance, 1.8 fF of it on l2 and 1.3 fF on l1.
+
 Benches
 -------
 
@@ -96,14 +160,18 @@ max_transition of the Liberty, from an unknown start. D changes 2.5 ns after
 each rising edge, while CLK is high, so that every falling edge, the slow
 ones included, follows a change of D in either direction. A value is stored
 when Q lies within 10 % of its rail from 3 ns after the rising edge until the
-next edge begins. The bench prints ``dff_tg_ok`` as 1 when all fourteen are
-stored, which the locked row tg_capture requires at -40 C and 125 C of both
-corners.
+next edge begins. The bench prints ``dff_tg_ok`` and ``dff_sp18_ok`` as 1
+when all fourteen are stored. The locked rows tg_capture and sp18_capture
+require them at -40 C and 125 C of both corners, and sp18_capture_mismatch
+requires the second in 30 mismatch samples at tt and -40 C. The stored
+sequence includes D falling after Q was 1, with both edge rates.
 
-``clock_energy.spice`` measures the clock figures of DFF_TG_X1 and
-sky130_fd_sc_hd__dfxtp_1 under a 20 ns clock with 0.05 ns edges, each
-flip-flop with a clock source and a VPWR source of its own. One copy holds D
-at 0, one at 1 and one changes D every cycle.
+``clock_energy.spice`` measures the clock figures of DFF_TG_X1,
+DFF_SP18_X1 and sky130_fd_sc_hd__dfxtp_1 under a 20 ns clock with 0.05 ns
+edges, each flip-flop with a clock source and a VPWR source of its own. One
+copy holds D at 0, one at 1 and one changes D every cycle. It also prints
+``sp18_over_tg``, the mean energy per cycle with D held of DFF_SP18_X1 over
+that of DFF_TG_X1, which the locked stretch row tracks.
 
 .. list-table::
    :header-rows: 1
@@ -135,59 +203,98 @@ the rising edge's charge is counted.
 Results
 -------
 
-.. list-table:: Clock energy bench
+.. list-table:: Clock energy bench at tt_025C_1v80
    :header-rows: 1
 
    * - Figure
-     - DFF_TG_X1, tt
-     - dfxtp_1 (hd), tt
-     - DFF_TG_X1, ss
-     - dfxtp_1 (hd), ss
+     - DFF_TG_X1
+     - DFF_SP18_X1
+     - dfxtp_1 (hd)
    * - Clock-pin capacitance (fF)
      - 2.04
+     - 9.33
      - 2.04
-     - 1.98
-     - 2.00
    * - Clock-pin energy (fJ)
      - 6.62
+     - 30.21
      - 6.61
-     - 5.07
-     - 5.11
    * - Energy per cycle, D held (fJ)
      - 54.2
+     - 40.7
      - 48.7
-     - 42.9
-     - 38.5
    * - Energy per cycle, D toggling (fJ)
      - 107.7
-     - 99.0
+     - 86.3
+     - 98.9
+
+.. list-table:: Clock energy bench at ss_100C_1v60
+   :header-rows: 1
+
+   * - Figure
+     - DFF_TG_X1
+     - DFF_SP18_X1
+     - dfxtp_1 (hd)
+   * - Clock-pin capacitance (fF)
+     - 1.98
+     - 9.16
+     - 2.00
+   * - Clock-pin energy (fJ)
+     - 5.07
+     - 23.41
+     - 5.11
+   * - Energy per cycle, D held (fJ)
+     - 42.9
+     - 31.9
+     - 38.5
+   * - Energy per cycle, D toggling (fJ)
      - 85.4
-     - 78.1
+     - 67.8
+     - 78.0
+
+With D held, DFF_SP18_X1 spends 0.751 times the energy of DFF_TG_X1 per
+cycle at tt and 0.744 at ss (``sp18_over_tg``), against the stretch goal of
+0.6. Three quarters of its energy goes through the clock pin. Its six
+clock-loaded gates hang on CLK itself, and M3 alone, widened against the
+race, is 2.52 um of that gate width, so the clock driver charges 9.3 fF each
+cycle where DFF_TG_X1 presents 2.0 fF and draws the rest of its clock energy
+from VPWR through its local clock inverters. The figures stood to within
+0.3 % when the bench's time step was halved to 5 ps on DFF_TG_X1.
 
 .. list-table:: Timing at tt_025C_1v80, 0.053 ns transitions, four INV_X1 inputs of load (7.97 fF)
    :header-rows: 1
 
    * - Figure
      - DFF_TG_X1
+     - DFF_SP18_X1
      - dfxtp_1 (hd)
      - dfxtp_1 (hs)
    * - CLK to Q, rise / fall (ps)
      - 314.9 / 343.5
+     - 214.6 / 176.6
      - 337.0 / 315.6
      - 207.5 / 220.2
    * - Setup, D rise / fall (ps)
      - 65.8 / 53.6
+     - 105.6 / 235.7
      - 54.7 / 112.2
      - 76.8 / 113.4
    * - Hold, D rise / fall (ps)
      - -32.1 / 9.9
+     - -46.4 / -115.2
      - -31.9 / -55.1
      - 8.2 / -66.5
+   * - Minimum high pulse, 10 ps edges (ns)
+     - 0.13
+     - 0.84
+     -
+     -
 
 The kit's figures in the timing table are those of its own Liberty files,
 whose rising delays run shorter than ngspice on the extracted layout
-(``doc/characterisation.rst``).
+(``doc/characterisation.rst``). Both capture rows hold at -40 C and 125 C
+of both corners, and the mismatch row holds for all 30 samples.
 
 The bench figures come from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit f2823d2, and the timing from ``tclsh char/char.tcl compare``
-on the Liberty that the same run built.
+clone of commit @RUN@, and the timing from ``tclsh char/char.tcl compare``
+on the Liberty that the same run built. The 5 ps comparison was a scratch
+run of the bench on the extracted netlist of DFF_TG_X1 at tt.

@@ -174,6 +174,10 @@ Cells
      - 17
      - 27.17
      - dfxtp_1, 27.17
+   * - DFF_SP18_X1
+     - 15
+     - 23.98
+     - dfxtp_1, 27.17
    * - TAP_X1
      - 1
      - 1.60
@@ -181,5 +185,6 @@ Cells
 
 The areas are the figures ``CELL.area_um2`` that ``signoff run
 signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
-cc533a3, and for DFF_TG_X1 of commit f2823d2. The counterparts are the SIZE of each cell in the merged LEF of the
+cc533a3, for DFF_TG_X1 of commit f2823d2, and for DFF_SP18_X1 of commit
+@RUN@. The counterparts are the SIZE of each cell in the merged LEF of the
 sky130hs platform of OpenROAD-flow-scripts.

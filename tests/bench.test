@@ -97,14 +97,23 @@ test bench-1.6 {Q that moves at the falling edge fails} -body {
         [list [file join $benchTest::cases falling_edge_flop.spice]]] dff_tg_ok
 } -result 0
 
-test bench-1.7 {no flip-flop, no figure} -body {
+test bench-1.7 {DFF_SP18_X1 is judged as DFF_TG_X1 is} -body {
+    list [benchTest::figure [benchTest::run capture ideal [list [benchTest::flop ideal 0 1.8]]] \
+            dff_sp18_ok] \
+        [benchTest::figure [benchTest::run capture highPast [list [benchTest::flop highPast 0 1.61]]] \
+            dff_sp18_ok] \
+        [benchTest::figure [benchTest::run capture falling \
+            [list [file join $benchTest::cases falling_edge_flop.spice]]] dff_sp18_ok]
+} -result {1 0 0}
+
+test bench-1.8 {no flip-flop, no figure} -body {
     benchTest::figure [benchTest::run capture missing {}] dff_tg_ok
 } -returnCodes error -result {the bench printed no dff_tg_ok}
 
 # clock energy, by hand: CLK rising charges 2 fF + 4 fF to 1.8 V and falling
 # takes back the 2 fF only, so (10.8 fC + 3.6 fC) / 3.6 V = 4 fF and
 # 1.8 V * 10.8 fC = 19.44 fJ; VPWR charges 10 fF a cycle,
-# 10 fF * 1.8 V^2 = 32.4 fJ
+# 10 fF * 1.8 V^2 = 32.4 fJ, and 5 fF in the DFF_SP18_X1 stand-in, 16.2 fJ
 
 test bench-2.1 {clock-pin capacitance of known capacitors on the CLK source} -body {
     set figures [benchTest::run clock_energy known [list [file join $benchTest::cases energy_flop.spice]]]
@@ -126,5 +135,12 @@ test bench-2.3 {energy per cycle adds C V^2 from VPWR to the clock-pin energy} -
         [benchTest::near [benchTest::figure $figures tg_toggle_fj] 51.84 0.5] \
         [benchTest::near [benchTest::figure $figures hd_held_fj] 51.84 0.5]
 } -result {ok ok ok ok ok}
+
+test bench-2.4 {the ratio of held energies, DFF_SP18_X1 over DFF_TG_X1} -body {
+    set figures [benchTest::run clock_energy known [list [file join $benchTest::cases energy_flop.spice]]]
+    # (16.2 + 19.44) / (32.4 + 19.44)
+    list [benchTest::near [benchTest::figure $figures sp18_held_fj] 35.64 0.36] \
+        [benchTest::near [benchTest::figure $figures sp18_over_tg] 0.6875 0.007]
+} -result {ok ok}
 
 cleanupTests

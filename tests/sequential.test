@@ -93,30 +93,39 @@ test sequential-2.7 {a measurement that gave no value fails} -body {
 # waveforms
 
 test sequential-3.1 {setup places the D edge offset before the clock's 50 % point} -body {
-    set waves [char::waves setup 1.8 1 0.2e-9 [char::ramp 0.5] [char::ramp 1.5]]
+    set waves [char::waves setup 1.8 1 0.2e-9 [char::ramp 0.5] [char::ramp 1.5] \
+        [char::firstPulse 0.001 0.1]]
     lassign [lindex [dict get $waves data] 1 0] start ramp level
     format "%.4f %.1f" [expr {1e9 * ([dict get $waves clockMid] - ($start + $ramp / 2))}] $level
 } -result {0.2000 1.8}
 
 test sequential-3.2 {hold places the D edge offset after the clock's 50 % point} -body {
-    set waves [char::waves hold 1.8 0 -0.1e-9 [char::ramp 0.5] [char::ramp 0.01]]
+    set waves [char::waves hold 1.8 0 -0.1e-9 [char::ramp 0.5] [char::ramp 0.01] \
+        [char::firstPulse 0.001 0.1]]
     lassign [lindex [dict get $waves data] 1 1] start ramp level
     format "%.4f %.1f %.1f" [expr {1e9 * ($start + $ramp / 2 - [dict get $waves clockMid])}] \
         $level [lindex [dict get $waves data] 0]
 } -result {-0.1000 1.8 1.8}
 
 test sequential-3.3 {a high pulse is as wide as asked between 50 % points} -body {
-    set waves [char::waves high 1.8 1 0.4e-9 [char::ramp 0.01] [char::ramp 0.01]]
+    set waves [char::waves high 1.8 1 0.4e-9 [char::ramp 0.01] [char::ramp 0.01] \
+        [char::firstPulse 0.001 0.1]]
     lassign [lindex [dict get $waves clock] 1 end-1] riseStart riseRamp
     lassign [lindex [dict get $waves clock] 1 end] fallStart fallRamp
     format %.4f [expr {1e9 * (($fallStart + $fallRamp / 2) - ($riseStart + $riseRamp / 2))}]
 } -result 0.4000
 
-test sequential-3.4 {edges out of order are refused} -body {
+test sequential-3.4 {the first pulse stays high longer with a heavier Q} -body {
+    lmap load {0.0005 0.1} {
+        format %.2f [expr {1e9 * ([dict get [char::firstPulse $load 0.1] fall] - 0.1e-9)}]
+    }
+} -result {1.03 7.00}
+
+test sequential-3.5 {edges out of order are refused} -body {
     char::pwl 0 {{1e-9 1e-10 1.8} {1.05e-9 1e-10 0}}
 } -returnCodes error -match glob -result {edge at 1.05e-9 does not follow*}
 
-test sequential-3.5 {a held source has two points} -body {
+test sequential-3.6 {a held source has two points} -body {
     char::pwl 1.8 {}
 } -result {[ 0 1.8 1 1.8 ]}
 

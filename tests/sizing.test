@@ -214,4 +214,27 @@ test sizing-5.13 {repeated temperature fails} -body {
     sizing::checkGrid [lreplace $sessions 1 1 [lindex $sessions 0]] $sizing::grid
 } -returnCodes error -result {temperature -40 appears twice}
 
+# race summary
+
+proc sizingTest::race {name} {
+    variable cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return [sizing::parseRace $text]
+}
+
+test sizing-6.1 {race summary with the drawn row first} -body {
+    set race [sizingTest::race race-good.txt]
+    list [dict get $race edge] [dict get $race width] [lmap row [dict get $race rows] {lindex $row 0}]
+} -result {1.5 2.52 {drawn 1.44}}
+
+test sizing-6.2 {race summary without the clock edge fails} -body {
+    sizingTest::race race-noedge.txt
+} -returnCodes error -result {no edge in the race summary}
+
+test sizing-6.3 {garbled race summary fails} -body {
+    sizingTest::race race-garbled.txt
+} -returnCodes error -match glob -result {unparsable race line: drawn*}
+
 cleanupTests

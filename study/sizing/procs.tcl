@@ -285,3 +285,40 @@ proc sizing::crossing {pairs} {
     }
     return [lindex $found 0]
 }
+
+# the race study's summary: the clock edge, the drawn width and a summary
+# for the drawn layout and each NAND width tried
+proc sizing::parseRace {text} {
+    set race [dict create rows {}]
+    foreach line [split [string trim $text] \n] {
+        if {![string is list $line] || [llength $line] != 2} {
+            error "unparsable race line: $line"
+        }
+        lassign $line key value
+        switch -- $key {
+            edge - width {
+                if {![string is double -strict $value]} {
+                    error "unparsable race line: $line"
+                }
+                dict set race $key $value
+            }
+            default {
+                if {![string is list $value] || [llength $value] % 2 != 0
+                        || ![dict exists $value cases] || ![dict exists $value passed]
+                        || ![dict exists $value worst]} {
+                    error "unparsable race line: $line"
+                }
+                dict lappend race rows [list $key $value]
+            }
+        }
+    }
+    foreach key {edge width} {
+        if {![dict exists $race $key]} {
+            error "no $key in the race summary"
+        }
+    }
+    if {[llength [dict get $race rows]] == 0 || [lindex [dict get $race rows] 0 0] ne "drawn"} {
+        error "no drawn row in the race summary"
+    }
+    return $race
+}

@@ -274,6 +274,32 @@ set runRows [list \
     [list {cross-check CPU time} [format "%.1f s (2 sessions)" $checkCpu]] \
     [list {study wall time} [format "%.1f s" $studyWall]]]
 
+# race study of DFF_SP18_X1, from study/sizing/race.tcl
+set racePath [file join $root build race race.txt]
+if {![file readable $racePath]} {
+    fail "no $racePath; make sizing runs the race study first"
+}
+if {[catch {sizing::parseRace [slurp $racePath]} race]} {
+    fail "$racePath: $race"
+}
+set raceRows {}
+foreach row [dict get $race rows] {
+    lassign $row label summary
+    set width [expr {$label eq "drawn" ? "[format %.2f [dict get $race width]] (drawn)" : $label}]
+    set cells [list $width "[dict get $summary passed] of [dict get $summary cases]"]
+    foreach kind {rise hold1 hold0 mismatch} {
+        if {[dict exists $summary worst $kind]} {
+            lassign [dict get $summary worst $kind] margin where
+            lappend cells [format "%+.3f V (%s)" $margin $where]
+        } else {
+            lappend cells ""
+        }
+    }
+    lappend raceRows $cells
+}
+set raceTable [table {{M3, M4 (um)} {cases passed} {rising edge} {falling, 1 held} \
+    {falling, 0 held} {mismatch}} $raceRows]
+
 if {[llength $exceptions] == 0} {
     set exceptionText "None yet. Every device of the first gates takes the uniform ratio."
 } else {
@@ -362,6 +388,32 @@ ratio is given the smallest width change that makes the bench pass, and is
 listed here with the failing case.
 
 $exceptionText
+
+Race of DFF_SP18_X1
+-------------------
+
+The NAND pull-down of DFF_SP18_X1 (M3 and M4) is sized against the race at
+the rising clock edge. With Q at 1 and D low, l1 can discharge through M9,
+M10 and M11 before l2 falls, and Q then stays at 1. The study runs the
+extracted netlist, with a clock edge of [dict get $race edge] ns (the CLK max_transition of
+the tt Liberty), at tt, ss, ff, sf and fs, -40 C and 125 C, and 1.6 V, 1.8 V
+and 1.95 V. Each point has three cases: the rising-edge race, and the
+falling-edge race with 1 held while D falls and with 0 held while D rises,
+CLK high, followed by a slow falling edge. The rising-edge race is also run
+under local mismatch (sf_mm, -40 C, 30 samples with seeds 1 to 30) at the
+three supplies. A case passes when Q lies within 10 % of the right rail over
+its window, and Q is loaded with 8 fF.
+
+The margin of the rising-edge race is the lowest level of l1 during the
+edge, less half the supply, so a negative margin is a dip of l1 below
+mid-rail from which the cell recovers. The margin of a falling-edge case is
+how far Q stays inside its 10 % band until the next rising edge. Each column
+gives the least margin over the grid and where it lies, as
+process:temperature:supply. Rows other than the drawn one scale both halves
+of the drawn pull-down to the width given, with their drain and source
+areas, so they keep the rest of the layout's wiring.
+
+$raceTable
 
 Run
 ---

@@ -10,3 +10,7 @@ aback [dq] [Q] toAnalog
 .model flop d_dff(clk_delay=100p set_delay=100p reset_delay=100p)
 .model toAnalog dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
 .ends DFF_TG_X1
+
+.subckt DFF_SP18_X1 CLK D Q VGND VNB VPB VPWR
+xsame CLK D Q VGND VNB VPB VPWR DFF_TG_X1
+.ends DFF_SP18_X1

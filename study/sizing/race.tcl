@@ -1,0 +1,127 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here raceprocs.tcl]
+source [file join $root flow files.tcl]
+source [file join $root char procs.tcl]
+source [file join $root char liberty.tcl]
+
+set usage "usage: tclsh study/sizing/race.tcl ?-jobs N? ?-widths {W ...}?"
+set jobs [exec nproc]
+set widths {}
+foreach {option value} $argv {
+    switch -- $option {
+        -jobs {
+            if {![string is integer -strict $value] || $value < 1} {
+                puts stderr $usage
+                exit 2
+            }
+            set jobs $value
+        }
+        -widths {
+            foreach width $value {
+                if {![string is double -strict $width] || $width <= 0} {
+                    puts stderr $usage
+                    exit 2
+                }
+            }
+            set widths $value
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
+    }
+}
+
+proc fail {message} {
+    puts stderr "race: $message"
+    exit 1
+}
+
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set netlist [file join $root build extracted $race::cell.spice]
+foreach path [list $models $netlist] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+
+# the slowest clock edge that the committed Liberty allows
+set libraryPath [file join $root lib sutrack__tt_025C_1v80.lib]
+if {[catch {race::clockLimit [slurp $libraryPath] $race::cell} edge]} {
+    fail "$libraryPath: $edge"
+}
+
+# sessions: the grid and the mismatch case at the drawn widths, and again at
+# each width asked for, with the NAND pull-down scaled
+set drawn [slurp $netlist]
+set build [file join $root build race]
+file delete -force $build
+set sessions {}
+foreach {label text} [concat [list drawn $drawn] [concat {*}[lmap width $widths {
+            list [format %.2f $width] [race::scaleNand $drawn $race::cell $width]}]]] {
+    spill [file join $build $label netlist.spice] $text
+    foreach corner $race::corners {
+        foreach temp $race::temps {
+            set folder [file join $build $label $corner$temp]
+            lappend sessions $folder
+            spill [file join $folder deck.spice] [race::gridDeck \
+                [file join $build $label netlist.spice] $models $corner $temp $edge]
+        }
+    }
+    set folder [file join $build $label mismatch]
+    lappend sessions $folder
+    spill [file join $folder deck.spice] [race::mismatchDeck \
+        [file join $build $label netlist.spice] $models $edge]
+}
+puts "race: [llength $sessions] sessions on $jobs jobs, clock edges of $edge ns"
+set start [clock seconds]
+if {[catch {race::runAll $sessions $jobs} message]} {
+    fail $message
+}
+
+# results
+set pending [slurp [file join $root signoff pending]]
+set failed 0
+set report {}
+foreach label [concat drawn [lmap width $widths {format %.2f $width}]] {
+    set cases {}
+    foreach corner $race::corners {
+        foreach temp $race::temps {
+            set folder [file join $build $label $corner$temp]
+            if {[catch {race::readGrid [slurp [file join $folder result.txt]]} values]} {
+                fail "$folder: $values"
+            }
+            lappend cases {*}[race::judgeGrid $values $corner $temp]
+        }
+    }
+    set folder [file join $build $label mismatch]
+    if {[catch {race::readMismatch [slurp [file join $folder result.txt]]} values]} {
+        fail "$folder: $values"
+    }
+    lappend cases {*}[race::judgeMismatch $values]
+    set summary [race::summary $cases]
+    lappend report $label $summary
+    puts "race $label: [dict get $summary passed] of [llength $cases] cases pass"
+    foreach {kind worst} [dict get $summary worst] {
+        puts [format "race %s: least %s margin %.3f V at %s" $label $kind {*}$worst]
+    }
+    if {$label eq "drawn"} {
+        lassign [race::misses $cases $pending] misses failures
+        foreach name $misses {
+            puts "known miss: $name (listed in signoff/pending)"
+        }
+        foreach failure $failures {
+            puts "FAILED: $failure"
+        }
+        set failed [llength $failures]
+    }
+}
+set drawnWidth [format %.2f [race::nandWidth $drawn $race::cell]]
+spill [file join $build race.txt] \
+    "edge $edge\nwidth $drawnWidth\n[join [lmap {label summary} $report {list $label $summary}] \n]\n"
+puts "race: [expr {[clock seconds] - $start}] s, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,7 @@
+library ("nolimit") {
+    cell ("OTHER") {
+        pin ("CLK") {
+            direction : input;
+        }
+    }
+}

@@ -10,6 +10,7 @@ sutrack is a library of SKY130 standard cells on a 3.33 um row template. It plac
 | NAND2_X1 | Y = !(A & B) |
 | AOI21_X1 | Y = !((A1 & A2) \| B1) |
 | DFF_TG_X1 | Q = D at the rising edge of CLK, transmission-gate master-slave |
+| DFF_SP18_X1 | Q = D at the rising edge of CLK, 18-transistor single-phase static |
 | TAP_X1 | well and substrate tap, ties VPB to VPWR and VNB to VGND |
 
 Every other cell, view and study of the plan is not built yet and is listed in signoff/pending.
@@ -27,7 +28,8 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 | `make lib` | Liberty at tt and ss in build/lib, then Verilog in build/verilog, with the characteriser's time and memory per corner |
 | `make kitref` | the characteriser on sky130_fd_sc_hd__inv_1, nand2_1 and a21oi_1, judged by `signoff run signoff/kitref.toml` against the kit's tt Liberty |
 | `make pins` | pin access check of every cell on the template's tracks |
-| `make sizing` | inverter sizing study in study/sizing, report in doc/sizing.rst |
+| `make sizing` | inverter sizing study and the race study of DFF_SP18_X1 in study/sizing, report in doc/sizing.rst |
+| `make sizing-sp18` | the race cases of DFF_SP18_X1 on its extracted layout, run by CI |
 | `make commit-views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, never run by CI |
 
 `tclsh char/char.tcl compare` prints the tt delays of the gates beside their nearest cells of sky130_fd_sc_hd and sky130_fd_sc_hs.
@@ -62,7 +64,7 @@ signoff/sutrack.limits.toml is a copy of the locked specification file. It is re
 | char/ | characteriser, cell table, corner table |
 | study/energy/ | the capture and clock-energy benches of the sign-off, clock-loaded transistor count |
 | flow/ | Magic batch scripts for the views, pin access check |
-| study/sizing/ | inverter sizing study |
+| study/sizing/ | inverter sizing study, race study of DFF_SP18_X1 |
 | signoff/ | sutrack.toml, the locked limits copy, pending |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
 | doc/ | row template, sizing report, characterisation, flip-flops, design review |
