@@ -442,8 +442,7 @@ proc char::resultKeys {cell} {
 
 # every line 'name value', between 'cell NAME' and 'end NAME'; a missing,
 # repeated, unknown or unparsable line fails
-proc char::parseResults {text cellName cell} {
-    set keys [resultKeys $cell]
+proc char::parseNamed {text cellName keys} {
     set expected [dict create]
     foreach key $keys {
         dict set expected $key 1
@@ -481,6 +480,10 @@ proc char::parseResults {text cellName cell} {
         }
     }
     return $values
+}
+
+proc char::parseResults {text cellName cell} {
+    return [parseNamed $text $cellName [resultKeys $cell]]
 }
 
 proc char::readResults {path cellName cell} {

@@ -53,7 +53,7 @@ test race-2.1 {a whole session reads back} -body {
 
 test race-2.2 {a garbled value fails} -body {
     race::readGrid [string map {"hold1:1 1.79" "hold1:1 1.7g"} [raceTest::grid {raceTest::plain $name}]]
-} -returnCodes error -result {unparsable line: hold1:1 1.7g}
+} -returnCodes error -match glob -result {line * has no number: hold1:1 1.7g}
 
 test race-2.3 {a missing result fails} -body {
     race::readGrid [string map {"rise:2 0.01\n" ""} [raceTest::grid {raceTest::plain $name}]]
@@ -61,15 +61,15 @@ test race-2.3 {a missing result fails} -body {
 
 test race-2.4 {a repeated result fails} -body {
     race::readGrid [string map {"rise:2 0.01" "rise:1 0.01"} [raceTest::grid {raceTest::plain $name}]]
-} -returnCodes error -result {repeated name: rise:1 0.01}
+} -returnCodes error -match glob -result {line * repeats rise:1}
 
 test race-2.5 {results that stop early fail} -body {
     race::readGrid [string map {"end DFF_SP18_X1" ""} [raceTest::grid {raceTest::plain $name}]]
-} -returnCodes error -result {results are not enclosed in 'cell DFF_SP18_X1' and 'end DFF_SP18_X1'}
+} -returnCodes error -result {results stop before 'end DFF_SP18_X1'}
 
 test race-2.6 {a supply index past the last fails} -body {
     race::readGrid [string map {"rise:2 0.01" "rise:3 0.01"} [raceTest::grid {raceTest::plain $name}]]
-} -returnCodes error -result {unknown name: rise:3 0.01}
+} -returnCodes error -match glob -result {line * has an unknown name: rise:3 0.01}
 
 test race-2.7 {a lost race at one supply is judged there} -body {
     set values [race::readGrid [raceTest::grid {
@@ -131,5 +131,17 @@ test race-5.4 {without the cell, the library's default} -body {
 test race-5.5 {without either, an error} -body {
     race::clockLimit [slurp [file join $raceTest::cases nolimit.lib]] DFF_SP18_X1
 } -returnCodes error -result {no max_transition for CLK of DFF_SP18_X1}
+
+test race-5.6 {a grid deck runs every supply and reads the netlist} -body {
+    set text [race::gridDeck cell.spice models.spice sf -40 1.5]
+    list [regexp -all {alterparam vdd = } $text] [regexp -all {meas tran rise } $text] \
+        [regexp {\.include "cell.spice"} $text] [regexp {\.lib "models.spice" sf} $text]
+} -result {3 3 1 1}
+
+test race-5.7 {a mismatch deck sets a fixed seed for every sample} -body {
+    set text [race::mismatchDeck cell.spice models.spice 1.5]
+    list [regexp -all {setseed } $text] [regexp {setseed 1\n} $text] [regexp {setseed 30\n} $text] \
+        [regexp {\.lib "models.spice" sf_mm} $text]
+} -result {90 1 1 1}
 
 cleanupTests

@@ -73,24 +73,47 @@ proc race::scaleNand {text cell width} {
     return [join $lines \n]
 }
 
-# the race cases at one process corner and temperature, for every supply:
-# xrise stores 1 and then takes D low with a slow rising edge; xhold1 and
-# xhold0 see D change while CLK is high and then a slow falling edge
-proc race::gridDeck {netlistPath models corner temp edge} {
+# the rising-edge case: xrise stores 1, then D falls while CLK is low and
+# CLK rises slowly; riseStart and riseEnd bound that edge
+namespace eval race {
+    variable riseStart 25.0
+}
+
+proc race::deckHead {title models corner netlistPath temp edge} {
     variable cell
     variable supplies
     variable load
-    set ramp [expr {$edge / 0.6}]
-    set riseStart 25.0
-    set riseEnd [expr {$riseStart + $ramp}]
-    set fallStart [expr {15.0 - $ramp / 2}]
-    set lines [list "* race cases of $cell at $corner, $temp C, $edge ns clock edges" \
+    variable riseStart
+    set riseEnd [expr {$riseStart + $edge / 0.6}]
+    return [list "* $title" \
         ".lib \"$models\" $corner" ".include \"$netlistPath\"" ".temp $temp" \
         ".param vdd=[lindex $supplies 0]" "vsupply supply 0 {vdd}" \
         "vrisec risec 0 pwl(0 0 5n 0 5.02n {vdd} 15n {vdd} 15.02n 0 ${riseStart}n 0 ${riseEnd}n {vdd})" \
         "vrised rised 0 pwl(0 {vdd} 17n {vdd} 17.05n 0)" \
         "xrise risec rised riseq 0 0 supply supply $cell" \
-        "crise riseq 0 $load" \
+        "crise riseq 0 $load"]
+}
+
+proc race::riseMeasures {edge} {
+    variable riseStart
+    set riseEnd [expr {$riseStart + $edge / 0.6}]
+    return [list \
+        "meas tran rise max v(riseq) from=[expr {$riseEnd + 3}]n to=45n" \
+        "meas tran l1min min v(xrise.l1) from=[expr {$riseStart - 1}]n to=[expr {$riseEnd + 3}]n"]
+}
+
+# the race cases at one process corner and temperature, for every supply:
+# the rising-edge case, and xhold1 and xhold0, which see D change while CLK
+# is high and then a slow falling edge
+proc race::gridDeck {netlistPath models corner temp edge} {
+    variable cell
+    variable supplies
+    variable load
+    set ramp [expr {$edge / 0.6}]
+    set fallStart [expr {15.0 - $ramp / 2}]
+    set lines [deckHead "race cases of $cell at $corner, $temp C, $edge ns clock edges" \
+        $models $corner $netlistPath $temp $edge]
+    lappend lines \
         "vholdc holdc 0 pwl(0 0 5n 0 5.02n {vdd} ${fallStart}n {vdd} [expr {$fallStart + $ramp}]n 0\
             35n 0 35.02n {vdd})" \
         "vhold1d hold1d 0 pwl(0 {vdd} 8n {vdd} 8.05n 0)" \
@@ -99,13 +122,10 @@ proc race::gridDeck {netlistPath models corner temp edge} {
         "vhold0d hold0d 0 pwl(0 0 8n 0 8.05n {vdd})" \
         "xhold0 holdc hold0d hold0q 0 0 supply supply $cell" \
         "chold0 hold0q 0 $load" \
-        "" ".control" "echo \"cell $cell\" > result.txt"]
+        "" ".control" "echo \"cell $cell\" > result.txt"
     set index 0
     foreach vdd $supplies {
-        lappend lines "alterparam vdd = $vdd" reset \
-            "tran 10p 45n 0 10p" \
-            "meas tran rise max v(riseq) from=[expr {$riseEnd + 3}]n to=45n" \
-            "meas tran l1min min v(xrise.l1) from=[expr {$riseStart - 1}]n to=[expr {$riseEnd + 3}]n" \
+        lappend lines "alterparam vdd = $vdd" reset "tran 10p 45n 0 10p" {*}[riseMeasures $edge] \
             "meas tran hold1 min v(hold1q) from=10n to=34.9n" \
             "meas tran hold0 max v(hold0q) from=10n to=34.9n"
         foreach name {rise l1min hold1 hold0} {
@@ -125,26 +145,15 @@ proc race::mismatchDeck {netlistPath models edge} {
     variable supplies
     variable samples
     variable firstSeed
-    variable load
-    set ramp [expr {$edge / 0.6}]
-    set riseStart 25.0
-    set riseEnd [expr {$riseStart + $ramp}]
-    set lines [list "* rising-edge race of $cell under mismatch at sf, -40 C, $edge ns clock edges" \
-        ".lib \"$models\" sf_mm" ".include \"$netlistPath\"" ".temp -40" \
-        ".param vdd=[lindex $supplies 0]" "vsupply supply 0 {vdd}" \
-        "vrisec risec 0 pwl(0 0 5n 0 5.02n {vdd} 15n {vdd} 15.02n 0 ${riseStart}n 0 ${riseEnd}n {vdd})" \
-        "vrised rised 0 pwl(0 {vdd} 17n {vdd} 17.05n 0)" \
-        "xrise risec rised riseq 0 0 supply supply $cell" \
-        "crise riseq 0 $load" \
-        "" ".control" "echo \"cell $cell\" > result.txt"]
+    set lines [deckHead "rising-edge race of $cell under mismatch at sf, -40 C, $edge ns clock edges" \
+        $models sf_mm $netlistPath -40 $edge]
+    lappend lines "" ".control" "echo \"cell $cell\" > result.txt"
     set index 0
     foreach vdd $supplies {
         lappend lines "alterparam vdd = $vdd"
         for {set sample 0} {$sample < $samples} {incr sample} {
-            lappend lines "setseed [expr {$firstSeed + $sample}]" reset \
-                "tran 10p 45n 0 10p" \
-                "meas tran rise max v(riseq) from=[expr {$riseEnd + 3}]n to=45n" \
-                "meas tran l1min min v(xrise.l1) from=[expr {$riseStart - 1}]n to=[expr {$riseEnd + 3}]n"
+            lappend lines "setseed [expr {$firstSeed + $sample}]" reset "tran 10p 45n 0 10p" \
+                {*}[riseMeasures $edge]
             foreach name {rise l1min} {
                 lappend lines "echo \"$name:$index:$sample \$&$name\" >> result.txt"
             }
@@ -156,37 +165,8 @@ proc race::mismatchDeck {netlistPath models edge} {
     return "[join $lines \n]\n"
 }
 
-# strict reader of 'name value' lines between 'cell' and 'end'
-proc race::readLines {text keys} {
-    variable cell
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "cell $cell" || [lindex $lines end] ne "end $cell"} {
-        error "results are not enclosed in 'cell $cell' and 'end $cell'"
-    }
-    set values [dict create]
-    foreach line [lrange $lines 1 end-1] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
-            error "unparsable line: $line"
-        }
-        lassign $words key value
-        if {$key ni $keys} {
-            error "unknown name: $line"
-        }
-        if {[dict exists $values $key]} {
-            error "repeated name: $line"
-        }
-        dict set values $key $value
-    }
-    foreach key $keys {
-        if {![dict exists $values $key]} {
-            error "no result $key"
-        }
-    }
-    return $values
-}
-
 proc race::readGrid {text} {
+    variable cell
     variable supplies
     set keys {}
     for {set index 0} {$index < [llength $supplies]} {incr index} {
@@ -194,10 +174,11 @@ proc race::readGrid {text} {
             lappend keys $name:$index
         }
     }
-    return [readLines $text $keys]
+    return [char::parseNamed $text $cell $keys]
 }
 
 proc race::readMismatch {text} {
+    variable cell
     variable supplies
     variable samples
     set keys {}
@@ -206,7 +187,7 @@ proc race::readMismatch {text} {
             lappend keys rise:$index:$sample l1min:$index:$sample
         }
     }
-    return [readLines $text $keys]
+    return [char::parseNamed $text $cell $keys]
 }
 
 # one case: Q within 10 % of its rail over its window; the margin of the
