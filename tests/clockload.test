@@ -16,6 +16,10 @@ test clockload-1.1 {DFF_TG_X1 has 12 clock-loaded transistors} -body {
     clockloadTest::count [file join $clockloadTest::root cells DFF_TG_X1.spice] DFF_TG_X1
 } -result {12 {CLK clkn clkp}}
 
+test clockload-1.7 {DFF_SP18_X1 has 6, all on CLK itself} -body {
+    clockloadTest::count [file join $clockloadTest::root cells DFF_SP18_X1.spice] DFF_SP18_X1
+} -result {6 CLK}
+
 test clockload-1.2 {the kit's sky130_fd_sc_hd__dfxtp_1 has 12} -body {
     lindex [clockloadTest::count [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd \
         spice sky130_fd_sc_hd.spice] sky130_fd_sc_hd__dfxtp_1] 0
