@@ -266,28 +266,28 @@ of a flip-flop (clock to Q, setup, hold and the two pulse widths).
      - CPU per arc
      - Peak memory
    * - tt_025C_1v80
-     - 215 s
-     - 234.5 s
-     - 0.92
-     - 300.5 s
-     - 27.3 s
-     - 77 MB
+     - 278 s
+     - 471.1 s
+     - 0.59
+     - 540.4 s
+     - 33.8 s
+     - 79 MB
    * - ss_100C_1v60
-     - 239 s
-     - 258.9 s
-     - 0.92
-     - 320.8 s
-     - 29.2 s
-     - 77 MB
+     - 346 s
+     - 592.9 s
+     - 0.58
+     - 677.8 s
+     - 42.4 s
+     - 78 MB
 
-The DFF_TG_X1 session takes most of each corner, and the three gate sessions
-share the second core with it. About 8 s of every session goes to loading
-the model library.
+The two flip-flop sessions take most of each corner, one on each core, and
+the three gate sessions follow on whichever core is free first. About 8 s of
+every session goes to loading the model library.
 
-The run time comes from ``.ci/run`` on a clean clone of commit f2823d2,
+The run time comes from ``.ci/run`` on a clean clone of commit f7da780,
 restricted to two cores with ``taskset``. The kit accuracy comes from
 ``make kitref`` in the clean-clone run of commit 0e4121a, and the median over
 delay and slew tables separately from the reference table that ``signoff``
 wrote there. The gate delays come from ``tclsh char/char.tcl compare`` on the
-Liberty of the f2823d2 run, which gives the same gate delays as that of
+Liberty of the f7da780 run, which gives the same gate delays as that of
 0e4121a.

@@ -133,9 +133,10 @@ Limits, errors and mode changes
      - ``make sizing-sp18`` (study/sizing/race.tcl) in CI: the rising-edge
        race and both falling-edge cases at a 1.5 ns clock edge, tt, ss,
        ff, sf and fs, -40 C and 125 C, 1.6 V, 1.8 V and 1.95 V, on the
-       extracted netlist. With M3 and M4 at 2.52 um all 90 cases pass
-       (doc/sizing.rst). The supply steps of the minimum-supply search come
-       with release step 7.
+       extracted netlist. With M3 and M4 at 2.52 um all 90 cases pass in
+       ``.ci/run`` on a clean clone of f7da780, and ``make sizing`` at that
+       commit shows the narrower widths that fail (doc/sizing.rst). The
+       supply steps of the minimum-supply search come with release step 7.
    * - R6. ``make compare`` failed on RTL with library cells
      - The same case as R4, found independently.
      - High
@@ -223,9 +224,9 @@ Budgets
      - ``make lib`` (char/): a 5 ps maximum step, ``destroy all`` after
        every run and ``make -j N``. It prints the wall time, the ngspice
        transient and CPU time and the peak memory of each corner. In
-       ``.ci/run`` on a clean clone of f2823d2 on two cores, the tt and ss
-       Liberty of the three gates and DFF_TG_X1 took 215 s and 239 s, and
-       no session passed 77 MB (doc/characterisation.rst).
+       ``.ci/run`` on a clean clone of f7da780 on two cores, the tt and ss
+       Liberty of the three gates and both flip-flops took 278 s and 346 s,
+       and no session passed 79 MB (doc/characterisation.rst).
    * - R14. Tap spacing could be read as 28 um between taps in OpenROAD's
        terms
      - ``tapcell -distance 28`` places taps about 56 um apart in a row and
@@ -270,7 +271,8 @@ reasoning. The first three are simulated on DFF_SP18_X1 since release step
      - ``make sizing-sp18`` runs the rising-edge race under mismatch
        (sf_mm, -40 C, 1.5 ns clock edges, 30 samples with seeds 1 to 30) at
        1.6 V, 1.8 V and 1.95 V on the extracted netlist in CI. At the drawn
-       2.52 um all 90 samples capture, and at 2.16 um four at 1.6 V do not
+       2.52 um all 90 samples capture in ``.ci/run`` at f7da780, and at
+       2.16 um four at 1.6 V do not in ``make sizing`` at that commit
        (doc/sizing.rst).
    * - 2
      - With M3 and M4 at six times the base width and Q at 1, D falls while
@@ -290,7 +292,7 @@ reasoning. The first three are simulated on DFF_SP18_X1 since release step
        ``tests/bench.test`` shows it failing a stand-in flip-flop whose Q
        moves at the falling edge. ``make sizing-sp18`` repeats both
        directions at every corner of the race study, and all 60 cases pass
-       at the drawn widths.
+       at the drawn widths in ``.ci/run`` at f7da780.
    * - 3
      - Q is both the output and the feedback node of the slave. With Q at 0,
        D at 1 and Q loaded to max_capacitance, M15 pulls L3 low at the
@@ -308,7 +310,8 @@ reasoning. The first three are simulated on DFF_SP18_X1 since release step
        flip-flop with Q at max_capacitance, storing 0 and 1, and writes the
        larger (char/sequential.tcl). For DFF_SP18_X1 at 10 ps clock edges
        the high pulse is 0.84 ns at tt and 1.23 ns at ss, against 0.13 ns
-       and 0.23 ns for DFF_TG_X1, so the case holds. ``signoff`` judges
+       and 0.23 ns for DFF_TG_X1, in the Liberty that ``.ci/run`` built at
+       f7da780, so the case holds. ``signoff`` judges
        the pulse at a lighter load and finds the cell working 30 % short of
        that width, which signoff/pending lists as a 'tool:' row.
    * - 4

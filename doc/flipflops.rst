@@ -295,6 +295,6 @@ whose rising delays run shorter than ngspice on the extracted layout
 of both corners, and the mismatch row holds for all 30 samples.
 
 The bench figures come from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit @RUN@, and the timing from ``tclsh char/char.tcl compare``
+clone of commit f7da780, and the timing from ``tclsh char/char.tcl compare``
 on the Liberty that the same run built. The 5 ps comparison was a scratch
 run of the bench on the extracted netlist of DFF_TG_X1 at tt.

@@ -186,5 +186,5 @@ Cells
 The areas are the figures ``CELL.area_um2`` that ``signoff run
 signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
 cc533a3, for DFF_TG_X1 of commit f2823d2, and for DFF_SP18_X1 of commit
-@RUN@. The counterparts are the SIZE of each cell in the merged LEF of the
+f7da780. The counterparts are the SIZE of each cell in the merged LEF of the
 sky130hs platform of OpenROAD-flow-scripts.
