@@ -1,4 +1,4 @@
-CELLS := INV_X1 NAND2_X1 AOI21_X1 DFF_TG_X1 DFF_SP18_X1 TAP_X1
+CELLS := INV_X1 NAND2_X1 AOI21_X1 DFF_TG_X1 DFF_SP18_X1 TAP_X1 FILL_X1
 # longest characterisation sessions first, so that make -j starts them first
 LOGIC_CELLS := DFF_SP18_X1 DFF_TG_X1 AOI21_X1 NAND2_X1 INV_X1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_1
@@ -21,9 +21,10 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views extract lib verilog kitref sizing sizing-sp18 commit-views test pins signoff clean
+.PHONY: all views extract lib verilog kitref sizing sizing-sp18 block compare commit-views test \
+	pins signoff clean
 
-all: views extract lib
+all: views extract lib block
 
 views: $(LEFS)
 
@@ -79,6 +80,44 @@ kitref:
 	tclsh char/char.tcl benchmark kitref $$start tt_025C_1v80
 	@signoff run $(KITREF_CONFIG)
 
+# accumulator block: synthesis, placement and routing, GDS, clock report;
+# the committed views are what a user of the library places
+VARIANTS := mixed sp18 tg
+HS_LIB = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+BLOCK_FLOW := block/acc_lfsr.v flow/synth.tcl flow/abc.script flow/pnr.tcl flow/block.sdc
+SUTRACK_VIEWS := lib/sutrack__tt_025C_1v80.lib $(wildcard lef/*.lef)
+
+define variant
+build/block/$(1)/netlist.v: $(BLOCK_FLOW) $(2)
+	@mkdir -p build/block/$(1)
+	cd build/block/$(1) && TMPDIR=/tmp ROOT=$(CURDIR) LIBERTY=$(3) FLOPS=$(4) \
+		OUTPUT=$(CURDIR)/$$@ yosys -q -l synth.log -c $(CURDIR)/flow/synth.tcl > /dev/null \
+		|| { tail -20 build/block/$(1)/synth.log; exit 1; }
+
+build/block/$(1)/final.odb: build/block/$(1)/netlist.v $(BLOCK_FLOW) $(2)
+	cd build/block/$(1) && ROOT=$(CURDIR) LIBRARY=$(5) NETLIST=$(CURDIR)/$$< \
+		OUTPUT=$(CURDIR)/build/block/$(1) openroad -exit -no_init $(CURDIR)/flow/pnr.tcl \
+		> pnr.log 2>&1 || { tail -20 build/block/$(1)/pnr.log; exit 1; }
+
+build/block/$(1)/clock.txt: build/block/$(1)/final.odb flow/clock_report.tcl flow/clocknet.tcl
+	cd build/block/$(1) && ROOT=$(CURDIR) ODB=final.odb SPEF=final.spef LIBERTY=$(3) \
+		REPORT=clock.txt openroad -exit -no_init $(CURDIR)/flow/clock_report.tcl > clock.log 2>&1 \
+		|| { rm -f $$@; tail -20 build/block/$(1)/clock.log; exit 1; }
+endef
+SUTRACK_LIB = $(CURDIR)/lib/sutrack__tt_025C_1v80.lib
+$(foreach name,$(VARIANTS),$(eval $(call variant,$(name),$(SUTRACK_VIEWS),$(SUTRACK_LIB),$(name),sutrack)))
+$(eval $(call variant,hs,,$(HS_LIB),kit,hs))
+
+build/block/mixed/final.gds: build/block/mixed/final.odb flow/magic/block.tcl $(CELLS:%=cells/%.mag)
+	cd build/block/mixed && ROOT=$(CURDIR) DEF=final.def GDS=final.gds magic -dnull -noconsole \
+		-rcfile $(MAGICRC) $(CURDIR)/flow/magic/block.tcl > magic.log 2>&1 \
+		|| { tail -20 build/block/mixed/magic.log; exit 1; }
+
+block: build/block/mixed/final.gds build/block/hs/final.odb
+
+compare: $(VARIANTS:%=build/block/%/clock.txt) build/block/hs/clock.txt
+	tclsh flow/compare.tcl $(VARIANTS) hs
+
 # the race study scales the drawn NAND pull-down of DFF_SP18_X1 to each width
 sizing: extract
 	tclsh study/sizing/race.tcl -jobs $(CORES) -widths "1.44 1.8 2.16 2.88"
@@ -100,6 +139,7 @@ test:
 	$(call timed,own tests,tclsh tests/all.tcl)
 	$(call timed,race sizing,$(MAKE) --no-print-directory sizing-sp18)
 	$(call timed,pin access,$(MAKE) --no-print-directory pins)
+	$(call timed,block mixed and its sky130_fd_sc_hs twin,$(MAKE) --no-print-directory -j $(CORES) block)
 	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)
 	$(call timed,kit reference,$(MAKE) --no-print-directory kitref)
 

@@ -8,7 +8,7 @@ schematics or kit cells, not on sutrack layouts.
 
 The last column of each table names the test or run in this repository that
 covers a finding, or the release step that will cover it. This release is
-step 4.
+step 5.
 
 .. list-table:: Release steps
    :header-rows: 1
@@ -94,7 +94,13 @@ Ordinary operation
        f, and the flip-flops' clock power is a separate column. Both
        libraries get the same clock-tree treatment, and the report uses
        ``report_net -digits 4``.
-     - Release step 5 (the report and its hand-sum test)
+     - ``flow/clock_report.tcl`` reports the clock-net capacitance with
+       ``report_net -digits 4`` and its power as C VDD^2 f, and the
+       flip-flops' own clock power from ``report_power`` on their instances
+       with D held, as a column of its own, on both libraries without a
+       tree (doc/block.rst). ``tests/clocknet.test`` checks it on a small
+       routed block against the Liberty clock-pin capacitance and the SPEF
+       wire capacitance summed by hand.
    * - R4. The same RTL could not be mapped onto sky130_fd_sc_hs
      - RTL that instantiates DFF_TG_X1 or TIEHI_X1 stops Yosys on
        sky130_fd_sc_hs, because the module is not part of the design.
@@ -103,7 +109,11 @@ Ordinary operation
        flip-flop of each module and ``hilomap`` maps constants. A forced
        cell is placed in a sutrack-only wrapper, which the sky130_fd_sc_hs
        run replaces with a behavioural twin.
-     - Release step 5 (``make compare`` builds both)
+     - ``block/acc_lfsr.v`` names no library cell. ``flow/synth.tcl`` picks
+       each module's flip-flop with ``dfflibmap -dont_use``, and ``make
+       compare`` builds the same RTL on sutrack and on sky130_fd_sc_hs
+       (doc/block.rst). Synthesis leaves no constant and uses every logic
+       cell, so no wrapper of forced cells is needed.
 
 Limits, errors and mode changes
 -------------------------------
@@ -141,7 +151,7 @@ Limits, errors and mode changes
      - The same case as R4, found independently.
      - High
      - As R4.
-     - Release step 5
+     - As R4.
    * - R7. The minimum-supply search accepted a lone pass
      - At sf, -40 C and 100 kHz, a run with a 2.5 ns maximum time step
        passed at 1.30 V and failed at 1.35 V. With a 0.25 ns step it failed
@@ -235,9 +245,11 @@ Budgets
        neighbouring rows.
      - Low
      - The row template states ``tapcell -distance 14``.
-     - doc/template.rst, which states ``tapcell -distance 14``. The check
-       on a routed block (the tap rule of ``signoff``) comes with release
-       step 5.
+     - doc/template.rst, which states ``tapcell -distance 14``, and
+       ``flow/pnr.tcl``, which runs the sky130hs platform's ``tapcell
+       -distance 14`` with TAP_X1. The routed check of ``signoff run``
+       passes Magic's and KLayout's DRC of the routed block, the tap rule
+       among them, in ``.ci/run`` at @RUN@.
 
 Cases from the second review
 ----------------------------

@@ -59,8 +59,10 @@ Rails and wells
 Implants are drawn as Magic mask hints (``MASKHINTS_NSDM`` and ``MASKHINTS_PSDM``),
 which Magic adds to the implants it grows around each diffusion. Logic cells
 carry their implants 0.19 um past both rails, so that rows flipped about a
-shared rail merge them. The implants of TAP_X1 stop short of the row edges and
-of the well edge, so that the implants of its neighbours, in its own row and
+shared rail merge them. FILL_X1 carries the rails, the n-well and both
+implants of a logic cell over one site, with no device, and fills the gaps
+of a routed row. Its LEF class is CORE SPACER. The implants of TAP_X1 stop
+short of the row edges and of the well edge, so that the implants of its neighbours, in its own row and
 across each rail, surround them with no corner contact and with 0.38 um
 between shapes of one implant (nsd.1 and psd.1).
 
@@ -182,9 +184,14 @@ Cells
      - 1
      - 1.60
      - tapvpwrvgnd_1, 1.60
+   * - FILL_X1
+     - 1
+     - 1.60
+     - fill_1, 1.60
 
 The areas are the figures ``CELL.area_um2`` that ``signoff run
 signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
-cc533a3, for DFF_TG_X1 of commit f2823d2, and for DFF_SP18_X1 of commit
-f7da780. The counterparts are the SIZE of each cell in the merged LEF of the
-sky130hs platform of OpenROAD-flow-scripts.
+cc533a3, for DFF_TG_X1 of commit f2823d2, for DFF_SP18_X1 of commit
+f7da780, and for FILL_X1 of commit @RUN@. The counterparts are the SIZE of
+each cell in the merged LEF of the sky130hs platform of
+OpenROAD-flow-scripts.

@@ -1,0 +1,3 @@
+* FILL_X1
+.subckt FILL_X1 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,104 @@
+# clock-net capacitance and power of a routed block after extraction, as
+# 'name value' lines in REPORT: every net from the clk port through buffers
+# to the flip-flop clock pins, summed
+
+set root $::env(ROOT)
+source [file join $root flow clocknet.tcl]
+
+read_db $::env(ODB)
+foreach liberty $::env(LIBERTY) {
+    read_liberty $liberty
+}
+read_sdc [file join $root flow block.sdc]
+read_spef $::env(SPEF)
+
+proc captured {script} {
+    sta::redirect_string_begin
+    set status [catch {uplevel 1 $script} message]
+    set text [sta::redirect_string_end]
+    if {$status} {
+        error $message
+    }
+    return $text
+}
+
+# walk the clock nets from the port; a load that is no register clock pin
+# is a tree cell, whose output net is walked too
+set queue [list [get_nets clk]]
+set nets {}
+set sinks 0
+set treeCells {}
+set seen {}
+while {[llength $queue] > 0} {
+    set queue [lassign $queue net]
+    set name [get_full_name $net]
+    if {$name in $seen} {
+        continue
+    }
+    lappend seen $name
+    lappend nets [clocknet::parseNet [captured {report_net -digits 4 $name}]]
+    foreach pin [get_pins -of_objects $net -filter "direction == input"] {
+        if {[get_property $pin is_register_clock]} {
+            incr sinks
+            continue
+        }
+        set cell [get_cells -of_objects $pin]
+        lappend treeCells $cell
+        foreach output [get_pins -of_objects $cell -filter "direction == output"] {
+            lappend queue [get_nets -of_objects $output]
+        }
+    }
+}
+
+set flops [all_registers -cells]
+if {$sinks != [llength $flops]} {
+    error "$sinks clock sinks for [llength $flops] flip-flops"
+}
+set totals [clocknet::sum $nets]
+
+# the flip-flops' own clock power with D held, and the tree cells' power
+set_power_activity -input -activity 0.0
+set_power_activity -pins [get_pins -of_objects $flops -filter "direction == input"] -activity 0.0
+set flopPower 0.0
+foreach flop $flops {
+    set flopPower [expr {$flopPower + [lindex [sta::instance_power $flop [sta::cmd_scene]] 3]}]
+}
+set treePower 0.0
+foreach cell $treeCells {
+    set treePower [expr {$treePower + [lindex [sta::instance_power $cell [sta::cmd_scene]] 3]}]
+}
+
+# area from the database
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set coreArea [expr {[$core dx] * [$core dy] / double([$block getDbUnitsPerMicron]) ** 2}]
+set cellArea 0.0
+set instances 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master getType] in {CORE CORE_SPACER CORE_WELLTAP}} {
+        if {[$master getType] eq "CORE"} {
+            set cellArea [expr {$cellArea + [$master getWidth] * [$master getHeight]
+                / double([$block getDbUnitsPerMicron]) ** 2}]
+            incr instances
+        }
+    }
+}
+
+set channel [open $::env(REPORT) w]
+foreach {key value} [list \
+        clock_nets [dict get $totals nets] \
+        pin_pf [dict get $totals pin] \
+        wire_pf [dict get $totals wire] \
+        total_pf [dict get $totals total] \
+        sinks $sinks \
+        flops [llength $flops] \
+        net_power_w [dict get $totals power] \
+        flop_power_w $flopPower \
+        tree_power_w $treePower \
+        instances $instances \
+        cell_area_um2 $cellArea \
+        core_area_um2 $coreArea] {
+    puts $channel "$key $value"
+}
+close $channel

@@ -1,0 +1,78 @@
+# placement and routing of the accumulator block on sutrack or on the kit's
+# sky130_fd_sc_hs, with the technology of the sky130hs platform
+
+set root $::env(ROOT)
+set library $::env(LIBRARY)
+set netlist $::env(NETLIST)
+set output $::env(OUTPUT)
+set platform [file join $::env(FLOW_HOME) platforms sky130hs]
+
+switch -- $library {
+    sutrack {
+        set lefs [concat [list [file join $root lef sutrack_site.lef]] \
+            [lsort [glob [file join $root lef *_X*.lef]]]]
+        set liberty [file join $root lib sutrack__tt_025C_1v80.lib]
+        set site sutrack
+        set tap TAP_X1
+        set fills {FILL_X1}
+    }
+    hs {
+        set lefs [list [file join $platform lef sky130_fd_sc_hs_merged.lef]]
+        set liberty [file join $platform lib sky130_fd_sc_hs__tt_025C_1v80.lib]
+        set site unit
+        set tap sky130_fd_sc_hs__tapvpwrvgnd_1
+        set fills {sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__fill_2 sky130_fd_sc_hs__fill_4
+            sky130_fd_sc_hs__fill_8}
+    }
+    default {
+        error "LIBRARY must be sutrack or hs"
+    }
+}
+
+# the platform's scripts read these
+set ::env(MIN_ROUTING_LAYER) met1
+set ::env(MAX_ROUTING_LAYER) met5
+set ::env(MIN_CLK_ROUTING_LAYER) met3
+set ::env(TAP_CELL_NAME) $tap
+
+read_lef [file join $platform lef sky130_fd_sc_hs.tlef]
+foreach lef $lefs {
+    read_lef $lef
+}
+read_liberty $liberty
+read_verilog $netlist
+link_design [expr {[info exists ::env(TOP)] ? $::env(TOP) : "acc_lfsr"}]
+read_sdc [file join $root flow block.sdc]
+
+# floorplan, taps and power
+# the power grid's met4 and met5 straps need a core of 30 um or more, so a
+# very small design sets a low UTILIZATION
+set utilization [expr {[info exists ::env(UTILIZATION)] ? $::env(UTILIZATION) : 40}]
+initialize_floorplan -utilization $utilization -aspect_ratio 1 -core_space 5.55 -site $site
+source [file join $platform make_tracks.tcl]
+place_pins -hor_layers met3 -ver_layers met2
+source [file join $platform tapcell.tcl]
+source [file join $platform pdn.tcl]
+pdngen
+
+# placement without a clock tree: the clock is routed as a signal net
+global_placement -density 0.6
+detailed_placement
+check_placement
+
+# routing
+source [file join $platform setRC.tcl]
+source [file join $platform fastroute.tcl]
+global_route
+detailed_route -output_drc [file join $output route_drc.rpt] -verbose 0
+filler_placement $fills
+check_placement
+
+# parasitics
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file [file join $platform rcx_patterns.rules]
+
+write_db [file join $output final.odb]
+write_def [file join $output final.def]
+write_verilog [file join $output final.v]
+write_spef [file join $output final.spef]

@@ -1,0 +1,186 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval clocknetTest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases clocknet]
+    variable build [file join $root build tests clocknet]
+    variable built 0
+    variable keys {clock_nets pin_pf wire_pf total_pf sinks flops net_power_w flop_power_w
+        tree_power_w instances cell_area_um2 core_area_um2}
+}
+source [file join $clocknetTest::root flow files.tcl]
+source [file join $clocknetTest::root flow clocknet.tcl]
+source [file join $clocknetTest::root char procs.tcl]
+source [file join $clocknetTest::root char liberty.tcl]
+
+# four DFF_SP18_X1 on one clock net, through the block's own synthesis and
+# placement and routing, once
+proc clocknetTest::build {} {
+    variable root
+    variable cases
+    variable build
+    variable built
+    if {$built} {
+        return
+    }
+    file delete -force $build
+    file mkdir $build
+    set here [pwd]
+    cd $build
+    set ::env(ROOT) $root
+    set ::env(TOP) shift4
+    set ::env(SOURCES) [list [file join $cases shift4.v]]
+    set ::env(LIBERTY) [file join $root lib sutrack__tt_025C_1v80.lib]
+    set ::env(FLOPS) sp18
+    set ::env(OUTPUT) [file join $build netlist.v]
+    set ::env(TMPDIR) /tmp
+    set status [catch {
+        exec yosys -q -l synth.log -c [file join $root flow synth.tcl] > /dev/null
+        set ::env(LIBRARY) sutrack
+        set ::env(NETLIST) [file join $build netlist.v]
+        set ::env(OUTPUT) $build
+        set ::env(UTILIZATION) 5
+        exec openroad -exit -no_init [file join $root flow pnr.tcl] > pnr.log 2>@1
+    } message]
+    foreach name {TOP SOURCES FLOPS OUTPUT LIBRARY NETLIST UTILIZATION} {
+        unset -nocomplain ::env($name)
+    }
+    cd $here
+    if {$status} {
+        error "the small block did not build: $message"
+    }
+    set built 1
+}
+
+# flow/clock_report.tcl on the small block with a SPEF of choice; the
+# report, or an error when OpenROAD fails
+proc clocknetTest::report {spef} {
+    variable root
+    variable build
+    variable keys
+    build
+    set path [file join $build clock.txt]
+    file delete $path
+    set here [pwd]
+    cd $build
+    set ::env(ODB) [file join $build final.odb]
+    set ::env(SPEF) $spef
+    set ::env(REPORT) $path
+    set status [catch {exec openroad -exit -no_init [file join $root flow clock_report.tcl] \
+        > clock.log 2>@1} message]
+    foreach name {ODB SPEF REPORT} {
+        unset ::env($name)
+    }
+    cd $here
+    if {$status} {
+        error "clock_report failed"
+    }
+    return [clocknet::readReport [slurp $path] $keys]
+}
+
+# by hand: the total capacitance of net clk in the SPEF, in pF
+proc clocknetTest::spefWire {text net} {
+    if {![regexp {\*C_UNIT 1 PF} $text]} {
+        error "the SPEF is not in pF"
+    }
+    if {![regexp "\\n(\\*\\d+) $net\\n" $text -> index]} {
+        error "no $net in the name map"
+    }
+    if {![regexp "\\n\\*D_NET \\$index (\\S+)" $text -> total]} {
+        error "no *D_NET for $net"
+    }
+    return $total
+}
+
+proc clocknetTest::clockPin {cell} {
+    variable root
+    set library [char::readLiberty [slurp [file join $root lib sutrack__tt_025C_1v80.lib]] $cell]
+    set pin [char::child [char::child $library cell $cell] pin CLK]
+    return [dict get $pin attributes capacitance]
+}
+
+proc clocknetTest::net {lines} {
+    return [join $lines \n]
+}
+
+# against a hand sum
+
+test clocknet-1.1 {pin capacitance is four DFF_SP18_X1 clock pins} -body {
+    set report [clocknetTest::report [file join $clocknetTest::build final.spef]]
+    expr {abs([dict get $report pin_pf] - 4 * [clocknetTest::clockPin DFF_SP18_X1]) < 1e-4}
+} -result 1
+
+test clocknet-1.2 {wire capacitance is the SPEF's total on clk} -body {
+    set report [clocknetTest::report [file join $clocknetTest::build final.spef]]
+    set wire [clocknetTest::spefWire [slurp [file join $clocknetTest::build final.spef]] clk]
+    list [expr {abs([dict get $report wire_pf] - $wire) < 1e-4}] [expr {$wire > 0}]
+} -result {1 1}
+
+test clocknet-1.3 {one clock net and one sink for each flip-flop} -body {
+    set report [clocknetTest::report [file join $clocknetTest::build final.spef]]
+    list [dict get $report clock_nets] [dict get $report sinks] [dict get $report flops]
+} -result {1 4 4}
+
+test clocknet-1.4 {clock-net power is C VDD^2 at 50 MHz} -body {
+    set report [clocknetTest::report [file join $clocknetTest::build final.spef]]
+    set byHand [expr {[dict get $report total_pf] * 1e-12 * 1.8 * 1.8 * 50e6}]
+    expr {abs([dict get $report net_power_w] - $byHand) < 1e-3 * $byHand}
+} -result 1
+
+test clocknet-1.5 {a garbled SPEF line fails} -body {
+    set text [slurp [file join $clocknetTest::build final.spef]]
+    regsub {\*D_NET (\S+) (\S+)} $text {*D_NET \1 0.0q1} text
+    spill [file join $clocknetTest::build garbled.spef] $text
+    clocknetTest::report [file join $clocknetTest::build garbled.spef]
+} -returnCodes error -result {clock_report failed}
+
+test clocknet-1.6 {a missing SPEF fails} -body {
+    clocknetTest::report [file join $clocknetTest::build missing.spef]
+} -returnCodes error -result {clock_report failed}
+
+# report_net text
+
+test clocknet-2.1 {a range of capacitance takes its greatest} -body {
+    dict get [clocknet::parseNet [clocknetTest::net {{Net clk} { Pin capacitance: 0.1810-0.1812}
+        { Wire capacitance: 0.0383} { Total capacitance: 0.2195} { Number of loads: 32}}]] pin
+} -result 0.1812
+
+test clocknet-2.2 {a garbled capacitance fails} -body {
+    clocknet::parseNet [clocknetTest::net {{Net clk} { Pin capacitance: 0.18l2}
+        { Wire capacitance: 0.0383} { Total capacitance: 0.2195} { Number of loads: 32}}]
+} -returnCodes error -result {unreadable line: Pin capacitance: 0.18l2}
+
+test clocknet-2.3 {a missing load count fails} -body {
+    clocknet::parseNet [clocknetTest::net {{Net clk} { Pin capacitance: 0.1812}
+        { Wire capacitance: 0.0383} { Total capacitance: 0.2195}}]
+} -returnCodes error -result {report_net gave no loads}
+
+test clocknet-2.4 {pin and wire that miss the total fail} -body {
+    clocknet::parseNet [clocknetTest::net {{Net clk} { Pin capacitance: 0.1812}
+        { Wire capacitance: 0.0383} { Total capacitance: 0.2200} { Number of loads: 32}}]
+} -returnCodes error -result {pin and wire capacitance of clk do not add up to its total}
+
+test clocknet-2.5 {two nets add up} -body {
+    set first [dict create name a pin 0.1 wire 0.02 total 0.12 loads 2]
+    set second [dict create name b pin 0.05 wire 0.01 total 0.06 loads 3]
+    set sum [clocknet::sum [list $first $second]]
+    list [dict get $sum nets] [format %.3f [dict get $sum total]] \
+        [format %.4e [dict get $sum power]]
+} -result {2 0.180 2.9160e-05}
+
+# report file
+
+test clocknet-3.1 {a report without a key fails} -body {
+    clocknet::readReport "pin_pf 0.1\nwire_pf 0.02" {pin_pf wire_pf sinks}
+} -returnCodes error -result {no sinks}
+
+test clocknet-3.2 {a repeated key fails} -body {
+    clocknet::readReport "pin_pf 0.1\npin_pf 0.02" {pin_pf}
+} -returnCodes error -result {repeated name: pin_pf 0.02}
+
+test clocknet-3.3 {a garbled value fails} -body {
+    clocknet::readReport "pin_pf 0.l" {pin_pf}
+} -returnCodes error -result {unreadable line: pin_pf 0.l}
+
+cleanupTests
