@@ -68,20 +68,18 @@ foreach cell $treeCells {
     set treePower [expr {$treePower + [lindex [sta::instance_power $cell [sta::cmd_scene]] 3]}]
 }
 
-# area from the database
+# area of the logic cells, without taps and fillers
 set block [ord::get_db_block]
+set squareMicron [expr {double([$block getDbUnitsPerMicron]) ** 2}]
 set core [$block getCoreArea]
-set coreArea [expr {[$core dx] * [$core dy] / double([$block getDbUnitsPerMicron]) ** 2}]
+set coreArea [expr {[$core dx] * [$core dy] / $squareMicron}]
 set cellArea 0.0
 set instances 0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    if {[$master getType] in {CORE CORE_SPACER CORE_WELLTAP}} {
-        if {[$master getType] eq "CORE"} {
-            set cellArea [expr {$cellArea + [$master getWidth] * [$master getHeight]
-                / double([$block getDbUnitsPerMicron]) ** 2}]
-            incr instances
-        }
+    if {[$master getType] eq "CORE"} {
+        set cellArea [expr {$cellArea + [$master getWidth] * [$master getHeight] / $squareMicron}]
+        incr instances
     }
 }
 
