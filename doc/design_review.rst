@@ -249,7 +249,7 @@ Budgets
        ``flow/pnr.tcl``, which runs the sky130hs platform's ``tapcell
        -distance 14`` with TAP_X1. The routed check of ``signoff run``
        passes Magic's and KLayout's DRC of the routed block, the tap rule
-       among them, in ``.ci/run`` at @RUN@.
+       among them, in ``.ci/run`` at 003c5eb.
 
 Cases from the second review
 ----------------------------

@@ -192,6 +192,6 @@ Cells
 The areas are the figures ``CELL.area_um2`` that ``signoff run
 signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
 cc533a3, for DFF_TG_X1 of commit f2823d2, for DFF_SP18_X1 of commit
-f7da780, and for FILL_X1 of commit @RUN@. The counterparts are the SIZE of
+f7da780, and for FILL_X1 of commit 003c5eb. The counterparts are the SIZE of
 each cell in the merged LEF of the sky130hs platform of
 OpenROAD-flow-scripts.
