@@ -534,14 +534,13 @@ proc char::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-proc char::grid {values quantity block edge script} {
-    variable points
+# a table of results named PREFIX:ROW:COLUMNSUFFIX, scaled
+proc char::collect {values prefix suffix rows columns scale} {
     set table {}
-    for {set row 0} {$row < $points} {incr row} {
+    for {set row 0} {$row < $rows} {incr row} {
         set line {}
-        for {set column 0} {$column < $points} {incr column} {
-            lappend line [apply [list value $script] \
-                [dict get $values $quantity:$block:$row:$column:$edge]]
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend line [expr {[dict get $values $prefix:$row:$column$suffix] * $scale}]
         }
         lappend table $line
     }
@@ -571,7 +570,7 @@ proc char::reduce {values cell corner} {
     foreach item $blocks {
         foreach edge {rise fall} {
             set target [expr {$edge eq "rise" ? $vdd : 0.0}]
-            set finals [grid $values final $block $edge {set value}]
+            set finals [collect $values final:$block :$edge $points $points 1]
             foreach row $finals {
                 foreach value $row {
                     if {abs($value - $target) > $settledShare * $vdd} {
@@ -610,8 +609,8 @@ proc char::reduce {values cell corner} {
                 set side [dict get [lindex $blocks $block] side]
                 set endState [dict merge $side [list $input [expr {$inputEdge eq "rise"}]]]
                 set endLeakage [leakageOf $leakage $endState]
-                lappend delays [grid $values delay $block $edge {expr {$value * 1e9}}]
-                lappend slews [grid $values slew $block $edge {expr {$value * 1e9}}]
+                lappend delays [collect $values delay:$block :$edge $points $points 1e9]
+                lappend slews [collect $values slew:$block :$edge $points $points 1e9]
                 set table {}
                 for {set row 0} {$row < $points} {incr row} {
                     set line {}

@@ -569,19 +569,8 @@ proc char::flopKeys {cell} {
     return $keys
 }
 
-# reduction
 
-proc char::flopTable {values prefix suffix rows columns scale} {
-    set table {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set line {}
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend line [expr {[dict get $values $prefix:$row:$column$suffix] * $scale}]
-        }
-        lappend table $line
-    }
-    return $table
-}
+# reduction
 
 # the Liberty figures of a flip-flop, in ns, pF, pJ and nW
 proc char::reduceFlop {values cell corner} {
@@ -613,8 +602,8 @@ proc char::reduceFlop {values cell corner} {
                 }
             }
         }
-        dict set figures cell_$edge [flopTable $values cq:$edge :delay $points $points 1e9]
-        dict set figures ${edge}_transition [flopTable $values cq:$edge :slew $points $points 1e9]
+        dict set figures cell_$edge [collect $values cq:$edge :delay $points $points 1e9]
+        dict set figures ${edge}_transition [collect $values cq:$edge :slew $points $points 1e9]
         set energy {}
         for {set row 0} {$row < $points} {incr row} {
             set line {}
@@ -631,7 +620,7 @@ proc char::reduceFlop {values cell corner} {
     # constraints in ns
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            dict set figures $kind:$edge [flopTable $values $kind:$edge "" $count $count 1e9]
+            dict set figures $kind:$edge [collect $values $kind:$edge "" $count $count 1e9]
         }
     }
     foreach kind {high low} {
