@@ -58,7 +58,10 @@ set totals [clocknet::sum $nets]
 
 # the flip-flops' own clock power with D held, and the tree cells' power
 set_power_activity -input -activity 0.0
-set_power_activity -pins [get_pins -of_objects $flops -filter "direction == input"] -activity 0.0
+set data [lmap pin [get_pins -of_objects $flops -filter "direction == input"] {
+    expr {[get_property $pin is_register_clock] ? [continue] : $pin}
+}]
+set_power_activity -pins $data -activity 0.0
 set flopPower 0.0
 foreach flop $flops {
     set flopPower [expr {$flopPower + [lindex [sta::instance_power $flop [sta::cmd_scene]] 3]}]
