@@ -242,6 +242,34 @@ test vmin-5.2 {a port that the bench does not drive fails} -body {
     vmin::instance ".subckt DFF_TG_X1 CLK D Q RESET VGND VNB VPB VPWR\n.ends" DFF_TG_X1
 } -returnCodes error -result {DFF_TG_X1 has a port RESET that the bench does not drive}
 
+# a tree of fill folders: each name with its files
+proc vminTest::fillTree {folders} {
+    set base [makeDirectory vmin-fill]
+    file delete -force $base
+    dict for {name files} $folders {
+        set folder [file join $base DFF_TG_X1 100k tt -40 $name]
+        file mkdir $folder
+        foreach file $files {
+            spill [file join $folder $file] "x\n"
+        }
+    }
+    return $base
+}
+
+test vmin-6.1 {only fill sessions with a plan and no result are unfinished} -body {
+    set base [vminTest::fillTree {fill-9-10-11 {plan.txt result.txt} fill-12 {plan.txt raw.txt}}]
+    lmap folder [vmin::unfinished $base] {file tail $folder}
+} -cleanup {
+    removeDirectory vmin-fill
+} -result {fill-12}
+
+test vmin-6.2 {a fill folder without its plan fails} -body {
+    set base [vminTest::fillTree {fill-12 {deck.spice}}]
+    vmin::unfinished $base
+} -cleanup {
+    removeDirectory vmin-fill
+} -returnCodes error -match glob -result {*fill-12 has no plan.txt}
+
 if {[info script] eq $::argv0} {
     set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
     cleanupTests

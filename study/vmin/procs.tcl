@@ -616,3 +616,18 @@ proc vmin::keep {folder cell} {
     spill [file join $folder result.txt.part] $text
     file rename -force [file join $folder result.txt.part] [file join $folder result.txt]
 }
+
+# fill sessions under base that a stopped run planned but did not finish:
+# a plan without a result; a fill folder without a plan fails
+proc vmin::unfinished {base} {
+    set folders {}
+    foreach folder [lsort [glob -nocomplain -type d [file join $base * * * * fill-*]]] {
+        if {![file exists [file join $folder plan.txt]]} {
+            error "$folder has no plan.txt"
+        }
+        if {![file exists [file join $folder result.txt]]} {
+            lappend folders $folder
+        }
+    }
+    return $folders
+}

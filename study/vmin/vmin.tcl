@@ -105,9 +105,30 @@ proc runSession {folder cell corner temp frequency plan {step ""}} {
     vmin::keep $folder $cell
 }
 
+# fill sessions from their plan files
+proc runPlans {folders jobs} {
+    lassign [inputs] models netlists edge
+    foreach folder $folders {
+        lassign [slurp [file join $folder plan.txt]] cell corner temp frequency
+        set steps [lrange [slurp [file join $folder plan.txt]] 4 end]
+        spill [file join $folder deck.spice] \
+            [vmin::deck $cell $netlists $models $corner $temp $frequency [list fixed {*}$steps] $edge]
+    }
+    vmin::runAll $folders $jobs
+    foreach folder $folders {
+        vmin::keep $folder [lindex [slurp [file join $folder plan.txt]] 0]
+    }
+}
+
 # missing steps of every point, run as fixed plans until the reduction
-# needs none; a round can only add steps, so the count of rounds is bounded
+# needs none; a round can only add steps, so the count of rounds is bounded.
+# Fill sessions that a stopped run left without a result run first.
 proc fillAll {base cells frequencies temps jobs} {
+    set unfinished [vmin::unfinished $base]
+    if {[llength $unfinished] > 0} {
+        puts "vmin: [llength $unfinished] fill sessions of a stopped run"
+        runPlans $unfinished $jobs
+    }
     for {set round 0} {$round <= $vmin::stepCount} {incr round} {
         set folders {}
         foreach cell $cells {
@@ -130,17 +151,7 @@ proc fillAll {base cells frequencies temps jobs} {
             return
         }
         puts "vmin: round [expr {$round + 1}], [llength $folders] fill sessions"
-        lassign [inputs] models netlists edge
-        foreach folder $folders {
-            lassign [slurp [file join $folder plan.txt]] cell corner temp frequency
-            set steps [lrange [slurp [file join $folder plan.txt]] 4 end]
-            spill [file join $folder deck.spice] \
-                [vmin::deck $cell $netlists $models $corner $temp $frequency [list fixed {*}$steps] $edge]
-        }
-        vmin::runAll $folders $jobs
-        foreach folder $folders {
-            vmin::keep $folder [lindex [slurp [file join $folder plan.txt]] 0]
-        }
+        runPlans $folders $jobs
     }
     error "the reduction still needs steps after $round rounds"
 }
