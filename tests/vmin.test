@@ -144,7 +144,7 @@ test vmin-2.5 {a corner that never captures runs to 1.95 V} -body {
     llength [vmin::climb 0 [vminTest::outcomes 0]]
 } -result 34
 
-test vmin-2.6 {ngspice climbs by the same rule} -body {
+test vmin-2.6 {ngspice climbs by the same rule, and the session is kept as it ends} -body {
     set folder [makeDirectory vmin_climb]
     set outcomes [vminTest::outcomes 0011111]
     set simulation [list "tran 1n 2n" "meas tran supply find v(vpwr) at=1n" \
@@ -159,8 +159,8 @@ test vmin-2.6 {ngspice climbs by the same rule} -body {
     set deck [list "* climb rule" ".param vdd=0.3" "vpwr vpwr 0 {vdd}" "rload vpwr 0 1k" \
         [lindex $control 0] "compose outcome values [join $outcomes]" {*}[lrange $control 1 end] .end]
     spill [file join $folder deck.spice] "[join $deck \n]\n"
-    vmin::runAll [list $folder] 1
-    set session [vmin::readSession [slurp [file join $folder raw.txt]] DFF_TG_X1]
+    vmin::runAll [list $folder] 1 [dict create $folder DFF_TG_X1]
+    set session [vmin::readResult [file join $folder result.txt] DFF_TG_X1]
     list [lmap run [dict get $session runs] {dict get $run step}] [vmin::climb 4 $outcomes]
 } -cleanup {
     removeDirectory vmin_climb

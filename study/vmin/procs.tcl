@@ -551,8 +551,10 @@ proc vmin::label {result} {
 }
 
 # sessions in parallel, each in its own folder on one thread, with the
-# shell's CPU time of its children kept beside its results
-proc vmin::runAll {folders jobs} {
+# shell's CPU time of its children kept beside its results; a folder named
+# in cells is kept as result.txt as soon as its session ends, so that a
+# stopped run loses only the sessions still running
+proc vmin::runAll {folders jobs {cells {}}} {
     variable done
     set ::env(OMP_NUM_THREADS) 1
     set script {cd "$1" || exit 1
@@ -580,6 +582,8 @@ exit $status}
         fconfigure $channel -blocking 1
         if {[catch {close $channel}]} {
             lappend failures "$folder: ngspice failed, see [file join $folder ngspice.log]"
+        } elseif {[dict exists $cells $folder] && [catch {keep $folder [dict get $cells $folder]} message]} {
+            lappend failures "$folder: $message"
         }
     }
     if {[llength $failures] > 0} {

@@ -108,16 +108,15 @@ proc runSession {folder cell corner temp frequency plan {step ""}} {
 # fill sessions from their plan files
 proc runPlans {folders jobs} {
     lassign [inputs] models netlists edge
+    set cells [dict create]
     foreach folder $folders {
         lassign [slurp [file join $folder plan.txt]] cell corner temp frequency
         set steps [lrange [slurp [file join $folder plan.txt]] 4 end]
         spill [file join $folder deck.spice] \
             [vmin::deck $cell $netlists $models $corner $temp $frequency [list fixed {*}$steps] $edge]
+        dict set cells $folder $cell
     }
-    vmin::runAll $folders $jobs
-    foreach folder $folders {
-        vmin::keep $folder [lindex [slurp [file join $folder plan.txt]] 0]
-    }
+    vmin::runAll $folders $jobs $cells
 }
 
 # missing steps of every point, run as fixed plans until the reduction
@@ -217,18 +216,17 @@ switch -- $command {
         if {[catch {
             lassign [inputs] models netlists edge
             set folders {}
+            set folderCells [dict create]
             foreach corner {ss fs tt sf ff} {
                 foreach cell $cells {
                     set folder [folder $base $cell $frequency $corner $temp]
                     spill [file join $folder deck.spice] \
                         [vmin::deck $cell $netlists $models $corner $temp $frequency {climb 0} $edge]
                     lappend folders $folder
+                    dict set folderCells $folder $cell
                 }
             }
-            vmin::runAll $folders [dict get $options jobs]
-            foreach folder $folders {
-                vmin::keep $folder [lindex [file split $folder] end-3]
-            }
+            vmin::runAll $folders [dict get $options jobs] $folderCells
             fillAll $base $cells $frequency $temp [dict get $options jobs]
             set results [dict create]
             foreach cell $cells {
