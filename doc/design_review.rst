@@ -276,7 +276,8 @@ Cases from the second review
 A second review read the plan and the specification and found the four cases
 below without simulation. All four hold for the plan as written, by
 reasoning. The first three are simulated on DFF_SP18_X1 since release step
-4, and the fourth waits for the minimum-supply search.
+4, and the fourth is a test of the minimum-supply search's reduction since
+release step 7.
 
 .. list-table::
    :header-rows: 1

@@ -10,6 +10,7 @@ source [file join $vminTest::root char procs.tcl]
 source [file join $vminTest::root char liberty.tcl]
 source [file join $vminTest::root study sizing raceprocs.tcl]
 source [file join $vminTest::root study vmin procs.tcl]
+source [file join $vminTest::root study vmin page.tcl]
 
 # corners of a case file, one line each: 1 pass, 0 fail, . not run, _ below
 # the climb's start
@@ -269,6 +270,23 @@ test vmin-6.2 {a fill folder without its plan fails} -body {
 } -cleanup {
     removeDirectory vmin-fill
 } -returnCodes error -match glob -result {*fill-12 has no plan.txt}
+
+# the page's comparison of DFF_SP18_X1 with dfxtp_1
+
+proc vminTest::result {value {starred {}}} {
+    return [dict create value $value starred $starred nonmonotonic 0 need {}]
+}
+
+test vmin-7.1 {DFF_SP18_X1 below dfxtp_1 is negative, above it positive} -body {
+    list [page::difference [vminTest::result 9] [vminTest::result 11]] \
+        [page::difference [vminTest::result 11] [vminTest::result 9]] \
+        [page::difference [vminTest::result 10] [vminTest::result 10]]
+} -result {-100 100 0}
+
+test vmin-7.2 {a starred or missing value gives no difference} -body {
+    list [page::difference [vminTest::result 9 ss] [vminTest::result 11]] \
+        [page::difference [vminTest::result 9] [vminTest::result ""]]
+} -result {{} {}}
 
 if {[info script] eq $::argv0} {
     set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]

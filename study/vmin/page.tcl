@@ -34,6 +34,17 @@ proc page::table {header rows} {
     return $lines
 }
 
+# DFF_SP18_X1 less sky130_fd_sc_hd__dfxtp_1 in mV from two reductions, or
+# empty where either has no value or is starred
+proc page::difference {sp18 kit} {
+    foreach result [list $sp18 $kit] {
+        if {[dict get $result value] eq "" || [llength [dict get $result starred]] > 0} {
+            return ""
+        }
+    }
+    return [expr {round(([vmin::supply [dict get $sp18 value]] - [vmin::supply [dict get $kit value]]) * 1000)}]
+}
+
 # the highest failing run below a corner's own minimum and its cause
 proc page::raceCause {sessions corner} {
     set minimum [vmin::cornerMinimum $corner]
@@ -64,6 +75,7 @@ proc page::write {base target} {
     set nonmonotonic {}
     set raceRows {}
     set raceCounts [dict create race 0 other 0]
+    set results [dict create]
     foreach temp $temps {
         set row [list $temp]
         foreach cell $vmin::flops {
@@ -78,6 +90,7 @@ proc page::write {base target} {
                 if {[dict size [dict get $result need]] > 0} {
                     error "$cell, $frequency, $temp C still needs steps [dict get $result need]"
                 }
+                dict set results $temp $frequency $cell $result
                 lappend row [vmin::label $result]
                 set where "$temp C, [dict get $frequencyNames $frequency]"
                 if {[llength [dict get $result starred]] > 0} {
@@ -169,6 +182,45 @@ proc page::write {base target} {
     if {[llength $nonmonotonic] > 0} {
         lappend lines "Non-monotonic points:" "" {*}[table {Flip-flop Point} $nonmonotonic] ""
     }
+    # DFF_SP18_X1 against the kit's flip-flop
+    set kit sky130_fd_sc_hd__dfxtp_1
+    set differenceRows {}
+    set counts [dict create]
+    foreach temp $temps {
+        set row [list $temp]
+        foreach frequency $frequencies {
+            set point [dict get $results $temp $frequency]
+            set difference [difference [dict get $point DFF_SP18_X1] [dict get $point $kit]]
+            if {$difference eq ""} {
+                lappend row -
+                dict incr counts $frequency,none
+            } else {
+                lappend row [format %+d $difference]
+                dict incr counts $frequency,[expr {$difference < 0 ? "lower" : $difference > 0 ? "higher" : "same"}]
+            }
+        }
+        lappend differenceRows $row
+    }
+    set sentences {}
+    foreach frequency $frequencies {
+        set parts {}
+        foreach {key words} {lower "a lower supply than dfxtp_1 at" same "the same at"
+                higher "a higher one at" none "no comparison at"} {
+            if {[dict exists $counts $frequency,$key]} {
+                lappend parts "$words [dict get $counts $frequency,$key]"
+            }
+        }
+        if {[llength $parts] > 1} {
+            set parts [concat [lrange $parts 0 end-2] [list "[lindex $parts end-1] and [lindex $parts end]"]]
+        }
+        lappend sentences "At [dict get $frequencyNames $frequency] DFF_SP18_X1 needs\
+            [join $parts ", "] of the [llength $temps] temperatures."
+    }
+    lappend lines "DFF_SP18_X1 against sky130_fd_sc_hd__dfxtp_1" "---------------------------------------------" "" \
+        "The table gives DFF_SP18_X1's minimum supply less that of dfxtp_1, in mV, and a dash" \
+        "where either value is starred or missing. [join $sentences " "]" "" \
+        {*}[table [concat [list "Temp (C)"] [lmap frequency $frequencies {
+            string cat [dict get $frequencyNames $frequency] " (mV)"}]] $differenceRows] ""
     lappend lines "Race of DFF_SP18_X1" "-------------------" "" \
         "Every failing step of DFF_SP18_X1 is classed as the race when the capture of 0 over 1" \
         "is its only failure and l1 falls below half the supply during that rising edge, as" \
