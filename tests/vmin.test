@@ -288,6 +288,31 @@ test vmin-7.2 {a starred or missing value gives no difference} -body {
         [page::difference [vminTest::result 9] [vminTest::result ""]]
 } -result {{} {}}
 
+# the page's limiting corners and paragraphs
+
+proc vminTest::limiting {name} {
+    set corners [vminTest::corners $name]
+    return [page::limiting $corners [vmin::reduce $corners]]
+}
+
+test vmin-8.1 {the corner that fails under the value sets it, in both corner orders} -body {
+    list [vminTest::limiting differ] [vminTest::limiting differ_reversed]
+} -result {ss ss}
+
+test vmin-8.2 {a starred corner does not set the value, and a first-step value has none} -body {
+    list [vminTest::limiting never] [vminTest::limiting first]
+} -result {sf -}
+
+test vmin-8.3 {two corners that fail under the value are both named} -body {
+    set corners [vminTest::corners differ]
+    dict set corners sf steps 8 0
+    page::limiting $corners [vmin::reduce $corners]
+} -result {ss sf}
+
+test vmin-8.4 {a paragraph wraps before a word that would pass the width} -body {
+    list [page::wrap "aaaa bbbb cc" 9] [page::wrap "aaaa bbbb cc" 12] [page::wrap "" 9]
+} -result {{{aaaa bbbb} cc} {{aaaa bbbb cc}} {}}
+
 if {[info script] eq $::argv0} {
     set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
     cleanupTests

@@ -34,6 +34,45 @@ proc page::table {header rows} {
     return $lines
 }
 
+# a paragraph as lines of at most width characters
+proc page::wrap {text {width 88}} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# the corners, among those counted, that fail at the step below the
+# reported value; a dash where the value is the first step or missing
+proc page::limiting {corners result} {
+    set value [dict get $result value]
+    if {$value eq "" || $value == 0} {
+        return -
+    }
+    set names {}
+    dict for {name corner} $corners {
+        if {$name ni [dict get $result starred] && [vmin::outcome $corner [expr {$value - 1}]] eq "0"} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        return -
+    }
+    return [join $names " "]
+}
+
 # DFF_SP18_X1 less sky130_fd_sc_hd__dfxtp_1 in mV from two reductions, or
 # empty where either has no value or is starred
 proc page::difference {sp18 kit} {
@@ -76,8 +115,10 @@ proc page::write {base target} {
     set raceRows {}
     set raceCounts [dict create race 0 other 0]
     set results [dict create]
+    set limitingRows {}
     foreach temp $temps {
         set row [list $temp]
+        set limitingRow [list $temp]
         foreach cell $vmin::flops {
             foreach frequency $frequencies {
                 set sessions [dict create]
@@ -92,6 +133,7 @@ proc page::write {base target} {
                 }
                 dict set results $temp $frequency $cell $result
                 lappend row [vmin::label $result]
+                lappend limitingRow [limiting $corners $result]
                 set where "$temp C, [dict get $frequencyNames $frequency]"
                 if {[llength [dict get $result starred]] > 0} {
                     lappend starredNotes [list $cell $where [join [dict get $result starred] ", "]]
@@ -121,6 +163,7 @@ proc page::write {base target} {
             }
         }
         lappend rows $row
+        lappend limitingRows $limitingRow
     }
 
     # the run
@@ -159,8 +202,8 @@ proc page::write {base target} {
         "expected rail from the end of the falling edge until the next rising edge begins." \
         "The time step is at most 10 ps across every clock and data edge, because each source" \
         "has a pwl point every 10 ps along its edges, and elsewhere at most 10 ns or a" \
-        "250th of the period, whichever is less. ``make vmin-point`` checks that 5 ps points judge the steps either side of" \
-        "one answer alike." "" \
+        "250th of the period, whichever is less. ``make vmin-point`` checks that 5 ps points" \
+        "judge the steps either side of one answer alike." "" \
         "Search" "------" "" \
         "One ngspice session runs each flip-flop, corner, frequency and temperature, reads the" \
         "models once and steps the supply with ``alterparam`` and ``reset``. It climbs until" \
@@ -174,7 +217,10 @@ proc page::write {base target} {
         "the two above it failed. A temperature is starred when some corner still fails at" \
         "1.95 V, and its value is that of the other corners. A value of 0.30 or less passed at" \
         "the first step." "" \
-        "Results" "-------" "" {*}[table $header $rows] ""
+        "Results" "-------" "" {*}[table $header $rows] "" \
+        {*}[wrap "The corners below fail at the step under the reported value, so they set it;\
+            a dash where the value is the first step."] "" \
+        {*}[table $header $limitingRows] ""
     if {[llength $starredNotes] > 0} {
         lappend lines "Corners that still fail at 1.95 V:" "" \
             {*}[table {Flip-flop Point Corners} $starredNotes] ""
@@ -217,22 +263,33 @@ proc page::write {base target} {
             [join $parts ", "] of the [llength $temps] temperatures."
     }
     lappend lines "DFF_SP18_X1 against sky130_fd_sc_hd__dfxtp_1" "---------------------------------------------" "" \
-        "The table gives DFF_SP18_X1's minimum supply less that of dfxtp_1, in mV, and a dash" \
-        "where either value is starred or missing. [join $sentences " "]" "" \
+        {*}[wrap "The table gives DFF_SP18_X1's minimum supply less that of dfxtp_1, in mV, and a\
+            dash where either value is starred or missing. [join $sentences " "]"] "" \
         {*}[table [concat [list "Temp (C)"] [lmap frequency $frequencies {
             string cat [dict get $frequencyNames $frequency] " (mV)"}]] $differenceRows] ""
     lappend lines "Race of DFF_SP18_X1" "-------------------" "" \
-        "Every failing step of DFF_SP18_X1 is classed as the race when the capture of 0 over 1" \
-        "is its only failure and l1 falls below half the supply during that rising edge, as" \
-        "the race study of the inverter sizing report measures it, and as other failures" \
-        "otherwise. Of the failing steps of all sessions, [dict get $raceCounts race] are the race" \
-        "and [dict get $raceCounts other] are other failures." ""
+        {*}[wrap "Every failing step of DFF_SP18_X1 is classed as the race when the capture of 0\
+            over 1 is its only failure and l1 falls below half the supply during that rising edge,\
+            as the race study of the inverter sizing report measures it, and as another failure\
+            otherwise. Of the [expr {[dict get $raceCounts race] + [dict get $raceCounts other]}]\
+            failing steps of all sessions of DFF_SP18_X1, [dict get $raceCounts race]\
+            [expr {[dict get $raceCounts race] == 1 ? "is" : "are"}] the race and\
+            [dict get $raceCounts other] [expr {[dict get $raceCounts other] == 1 ? "is" : "are"}]\
+            other failures."] ""
+    set setting [llength [lsearch -all -index end $raceRows yes]]
     if {[llength $raceRows] == 0} {
-        lappend lines "In no corner is the step below the corner's own minimum a race failure, so the" \
-            "topology, not the race, sets the minimum supply everywhere." ""
+        lappend lines {*}[wrap "In no corner is the step below the corner's own minimum a race failure,\
+            so the topology, not the race, sets the minimum supply everywhere."] ""
     } else {
-        lappend lines "The race sets the corner's own minimum where the step below it fails by the race" \
-            "alone. The last column says whether that corner also sets the reported value." "" \
+        if {$setting == 0} {
+            set verdict "No such corner sets the reported value, so the topology, not the race, sets\
+                the minimum supply at every temperature and frequency."
+        } else {
+            set verdict "The race sets the minimum supply at the $setting points marked yes."
+        }
+        lappend lines {*}[wrap "The race sets the corner's own minimum where the step below it fails\
+            by the race alone, at the points below. The last column says whether that corner also\
+            sets the reported value. $verdict"] "" \
             {*}[table {"Temp (C)" Frequency Corner "Minimum (V)" "Sets the value"} $raceRows] ""
     }
     lappend lines "Run" "---" "" \
