@@ -34,11 +34,14 @@ proc page::table {header rows} {
     return $lines
 }
 
-# a paragraph as lines of at most width characters
+# a paragraph as lines of at most width characters, never breaking
+# between a number and its unit
 proc page::wrap {text {width 88}} {
     set lines {}
     set line ""
+    regsub -all {(\d) (kHz|MHz|mV|V|C)\M} $text "\\1\x01\\2" text
     foreach word [regexp -all -inline {\S+} $text] {
+        set word [string map {\x01 " "} $word]
         if {$line ne "" && [string length "$line $word"] > $width} {
             lappend lines $line
             set line $word
