@@ -37,7 +37,7 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 | `make race` | the race cases of DFF_SP18_X1 on its extracted layout and its capture at 1.2 V and 1.0 V, run by CI |
 | `make race-yield` | the rising-edge race of DFF_SP18_X1 in 1,000 mismatch samples, every sample in doc/sp18_race_yield.txt |
 | `make sizing-sp18` | `make race`, then `make race-yield`, never run by CI |
-| `make vmin` | the minimum supply of DFF_TG_X1, DFF_SP18_X1 and sky130_fd_sc_hd__dfxtp_1 at 100 kHz and 2 MHz from -40 C to 125 C in every corner, written to doc/vmin.rst; several CPU-hours, so it is run in the background with `VMIN_JOBS=N`, and an interrupted run resumes from its result files; never run by CI |
+| `make vmin` | the minimum supply of DFF_TG_X1, DFF_SP18_X1 and sky130_fd_sc_hd__dfxtp_1 at 100 kHz and 2 MHz from -40 C to 125 C in every corner, written to doc/vmin.rst; 9.3 CPU-hours and 1.6 hours on six jobs in the run that doc/vmin.rst names, so it is run in the background with `VMIN_JOBS=N`, and an interrupted run resumes from its result files; never run by CI |
 | `make vmin-point` | both sutrack flip-flops at 125 C and 2 MHz in every corner, and one answer again with the time step halved across the edges, for CI |
 | `make test-vmin` | the reduction, climb and reader tests of the minimum-supply search (tests/vmin.test) alone, in seconds |
 | `make block` | the accumulator block, or the design of `DESIGN=NAME`, in its variant `mixed`, synthesised, placed, routed and written as GDS, and its sky130_fd_sc_hs twin |
@@ -134,7 +134,7 @@ signoff/sutrack.limits.toml is a copy of the locked specification file. It is re
 | study/vmin/ | minimum-supply search: testbench, sessions, reduction and the page doc/vmin.rst |
 | signoff/ | sutrack.toml, sutrack_second.toml for the PDM decimator's routed check, the locked limits copy, pending |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
-| doc/ | row template, sizing report and race yield record, characterisation, flip-flops, block, PDM decimator, design review, and the generated datasheets in doc/datasheets |
+| doc/ | row template, sizing report and race yield record, characterisation, flip-flops, minimum supply, block, PDM decimator, design review, and the generated datasheets in doc/datasheets |
 | .ci/run | CI |
 
 build/ holds every generated file and is not committed.
