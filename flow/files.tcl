@@ -58,3 +58,33 @@ proc listTable {title header rows} {
     }
     return [join $lines \n]
 }
+
+# a paragraph as a list of lines of at most width characters, never
+# breaking between a number and its unit
+proc wrapLines {text width} {
+    set words {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {[llength $words] > 0 && [regexp {^(V|mV|C|ns|ps|fF|fJ|um2|kHz|MHz|%)[.,;)]*$} $word]
+                && [string is double -strict [lindex $words end]]} {
+            lset words end "[lindex $words end] $word"
+        } else {
+            lappend words $word
+        }
+    }
+    set lines {}
+    set line ""
+    foreach word $words {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}

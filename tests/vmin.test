@@ -310,11 +310,11 @@ test vmin-8.3 {two corners that fail under the value are both named} -body {
 } -result {ss sf}
 
 test vmin-8.4 {a paragraph wraps before a word that would pass the width} -body {
-    list [page::wrap "aaaa bbbb cc" 9] [page::wrap "aaaa bbbb cc" 12] [page::wrap "" 9]
+    list [wrapLines "aaaa bbbb cc" 9] [wrapLines "aaaa bbbb cc" 12] [wrapLines "" 9]
 } -result {{{aaaa bbbb} cc} {{aaaa bbbb cc}} {}}
 
 test vmin-8.5 {a number stays on the line of its unit} -body {
-    page::wrap "at 2 MHz and 5 C" 4
+    wrapLines "at 2 MHz and 5 C" 4
 } -result {at {2 MHz} and {5 C}}
 
 if {[info script] eq $::argv0} {

@@ -559,31 +559,7 @@ $run
 
 # a paragraph in lines of at most width characters
 proc datasheet::wrap {text {width 76}} {
-    set words {}
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {[llength $words] > 0 && [regexp {^(V|C|ns|ps|fF|fJ|um2|%)[.,;)]*$} $word]
-                && [string is double -strict [lindex $words end]]} {
-            lset words end "[lindex $words end]\x01$word"
-        } else {
-            lappend words $word
-        }
-    }
-    set lines {}
-    set line ""
-    foreach word $words {
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    if {$line ne ""} {
-        lappend lines $line
-    }
-    return [string map {\x01 " "} [join $lines \n]]
+    return [join [wrapLines $text $width] \n]
 }
 
 proc datasheet::word {count} {

@@ -34,27 +34,9 @@ proc page::table {header rows} {
     return $lines
 }
 
-# a paragraph as lines of at most width characters, never breaking
-# between a number and its unit
-proc page::wrap {text {width 88}} {
-    set lines {}
-    set line ""
-    regsub -all {(\d) (kHz|MHz|mV|V|C)\M} $text "\\1\x01\\2" text
-    foreach word [regexp -all -inline {\S+} $text] {
-        set word [string map {\x01 " "} $word]
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " " $word
-        }
-    }
-    if {$line ne ""} {
-        lappend lines $line
-    }
-    return $lines
+# a paragraph as lines of at most 88 characters
+proc page::wrap {text} {
+    return [wrapLines $text 88]
 }
 
 # the corners, among those counted, that fail at the step below the
