@@ -88,3 +88,36 @@ proc wrapLines {text width} {
     }
     return $lines
 }
+
+# a reStructuredText simple table as a list of lines: columns as wide as
+# their widest cell, two spaces apart, a rule under the header
+proc simpleTable {header rows} {
+    set widths {}
+    foreach row [concat [list $header] $rows] {
+        set column 0
+        foreach cell $row {
+            set width [string length $cell]
+            if {$column >= [llength $widths]} {
+                lappend widths $width
+            } elseif {$width > [lindex $widths $column]} {
+                lset widths $column $width
+            }
+            incr column
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row [concat [list $header] [list {}] $rows] {
+        if {$row eq ""} {
+            lappend lines $rule
+            continue
+        }
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    lappend lines $rule
+    return $lines
+}

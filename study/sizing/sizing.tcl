@@ -215,35 +215,7 @@ set studyWall [expr {([clock milliseconds] - $studyStart) / 1000.0}]
 # report
 
 proc table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set rule [join $rule "  "]
-    set lines {}
-    foreach row [list $header {} {*}$rows] {
-        if {$row eq ""} {
-            lappend lines $rule
-            continue
-        }
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    return [join [list $rule {*}$lines $rule] \n]
+    return [join [simpleTable $header $rows] \n]
 }
 
 set widthAxis [dict get $grid width]

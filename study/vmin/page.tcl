@@ -3,37 +3,6 @@ namespace eval page {
     variable names {DFF_TG_X1 DFF_TG_X1 DFF_SP18_X1 DFF_SP18_X1 sky130_fd_sc_hd__dfxtp_1 dfxtp_1}
 }
 
-proc page::table {header rows} {
-    set widths {}
-    foreach row [concat [list $header] $rows] {
-        set column 0
-        foreach cell $row {
-            set width [string length $cell]
-            if {$column >= [llength $widths]} {
-                lappend widths $width
-            } elseif {$width > [lindex $widths $column]} {
-                lset widths $column $width
-            }
-            incr column
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq ""} {
-            lappend lines $rule
-            continue
-        }
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    lappend lines $rule
-    return $lines
-}
-
 # a paragraph as lines of at most 88 characters
 proc page::wrap {text} {
     return [wrapLines $text 88]
@@ -202,16 +171,16 @@ proc page::write {base target} {
         "the two above it failed. A temperature is starred when some corner still fails at" \
         "1.95 V, and its value is that of the other corners. A value of 0.30 or less passed at" \
         "the first step." "" \
-        "Results" "-------" "" {*}[table $header $rows] "" \
+        "Results" "-------" "" {*}[simpleTable $header $rows] "" \
         {*}[wrap "The corners below fail at the step under the reported value, so they set it;\
             a dash where the value is the first step."] "" \
-        {*}[table $header $limitingRows] ""
+        {*}[simpleTable $header $limitingRows] ""
     if {[llength $starredNotes] > 0} {
         lappend lines "Corners that still fail at 1.95 V:" "" \
-            {*}[table {Flip-flop Point Corners} $starredNotes] ""
+            {*}[simpleTable {Flip-flop Point Corners} $starredNotes] ""
     }
     if {[llength $nonmonotonic] > 0} {
-        lappend lines "Non-monotonic points:" "" {*}[table {Flip-flop Point} $nonmonotonic] ""
+        lappend lines "Non-monotonic points:" "" {*}[simpleTable {Flip-flop Point} $nonmonotonic] ""
     }
     # DFF_SP18_X1 against the kit's flip-flop
     set kit sky130_fd_sc_hd__dfxtp_1
@@ -250,7 +219,7 @@ proc page::write {base target} {
     lappend lines "DFF_SP18_X1 against sky130_fd_sc_hd__dfxtp_1" "---------------------------------------------" "" \
         {*}[wrap "The table gives DFF_SP18_X1's minimum supply less that of dfxtp_1, in mV, and a\
             dash where either value is starred or missing. [join $sentences " "]"] "" \
-        {*}[table [concat [list "Temp (C)"] [lmap frequency $frequencies {
+        {*}[simpleTable [concat [list "Temp (C)"] [lmap frequency $frequencies {
             string cat [dict get $frequencyNames $frequency] " (mV)"}]] $differenceRows] ""
     lappend lines "Race of DFF_SP18_X1" "-------------------" "" \
         {*}[wrap "Every failing step of DFF_SP18_X1 is classed as the race when the capture of 0\
@@ -275,12 +244,12 @@ proc page::write {base target} {
         lappend lines {*}[wrap "The race sets the corner's own minimum where the step below it fails\
             by the race alone, at the points below. The last column says whether that corner also\
             sets the reported value. $verdict"] "" \
-            {*}[table {"Temp (C)" Frequency Corner "Minimum (V)" "Sets the value"} $raceRows] ""
+            {*}[simpleTable {"Temp (C)" Frequency Corner "Minimum (V)" "Sets the value"} $raceRows] ""
     }
     lappend lines "Run" "---" "" \
         "The page is written by the run below. The CPU time is the user and system time of the" \
         "ngspice processes, summed, and the wall time runs from the first start of the target." "" \
-        {*}[table {Item Value} [list [list "make target" "``make $target``"] [list commit $commit] \
+        {*}[simpleTable {Item Value} [list [list "make target" "``make $target``"] [list commit $commit] \
             [list sessions $sessions] [list "transient runs" $runs] \
             [list "CPU time" [format "%.1f h" [expr {$cpu / 3600.0}]]] \
             [list "wall time" [format "%.1f h" [expr {$wall / 3600.0}]]]]]
