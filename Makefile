@@ -135,37 +135,58 @@ BLOCK_FLOW := $(DESIGN_MK) $(wildcard $(SOURCES)) flow/synth.tcl flow/abc.script
 	flow/block.sdc flow/dontuse.tcl flow/design.tcl flow/finish.tcl
 SUTRACK_VIEWS := lib/sutrack__tt_025C_1v80.lib $(wildcard lef/*.lef)
 
-# the settings are checked before Yosys runs, with the source names as the
-# fragment gives them
+# a failing tool's log, named from the repository, and its last lines
+log_failure = { echo "$(1) failed, last lines of $(2):"; tail -n 20 $(CURDIR)/$(2); exit 1; }
+
+# the effective settings, with those given on the command line; the file is
+# rewritten only when they change, so that a changed setting rebuilds the
+# block and an unchanged one does not, and the settings are checked first
+SETTINGS_TEXT = $(strip $(DESIGN_ENV) SOURCES='$(SOURCES)')
+ifneq ($(strip $(file <$(BLOCK)/settings.txt)),$(SETTINGS_TEXT))
+$(BLOCK)/settings.txt: settings-changed
+endif
+$(BLOCK)/settings.txt:
+	@$(DESIGN_ENV) SOURCES='$(SOURCES)' tclsh flow/design.tcl
+	@mkdir -p $(@D)
+	@printf '%s\n' '$(subst ','\'',$(SETTINGS_TEXT))' > $@
+.PHONY: settings-changed
+settings-changed:
+
+# the variant's own settings are checked before Yosys runs, with the source
+# names as the fragment gives them
 define variant
-$(BLOCK)/$(1)/netlist.v: $(BLOCK_FLOW) $(2) $(6)
+$(BLOCK)/$(1)/netlist.v: $(BLOCK)/settings.txt $(BLOCK_FLOW) $(2) $(6)
 	@$(DESIGN_ENV) SOURCES='$(SOURCES)' FLOPS=$(4) tclsh flow/design.tcl
 	@mkdir -p $(BLOCK)/$(1)
 	cd $(BLOCK)/$(1) && TMPDIR=/tmp ROOT=$(CURDIR) LIBERTY=$(3) FLOPS=$(4) \
 		$(DESIGN_ENV) SOURCES='$(abspath $(SOURCES))' \
 		$(if $(6),PLATFORM_CONFIG=$(6)) OUTPUT=$(CURDIR)/$$@ \
 		yosys -q -l synth.log -c $(CURDIR)/flow/synth.tcl > /dev/null \
-		|| { tail -20 $(BLOCK)/$(1)/synth.log; exit 1; }
+		|| $(call log_failure,synthesis,$(BLOCK)/$(1)/synth.log)
 
-$(BLOCK)/$(1)/final.odb: $(BLOCK)/$(1)/netlist.v $(BLOCK_FLOW) $(2) $(6)
+$(BLOCK)/$(1)/final.odb: $(BLOCK)/$(1)/netlist.v $(BLOCK)/settings.txt $(BLOCK_FLOW) $(2) $(6)
 	cd $(BLOCK)/$(1) && ROOT=$(CURDIR) LIBRARY=$(5) NETLIST=$(CURDIR)/$$< $(DESIGN_ENV) \
 		OUTPUT=$(CURDIR)/$(BLOCK)/$(1) openroad -exit -no_init $(CURDIR)/flow/pnr.tcl \
-		> pnr.log 2>&1 || { tail -20 $(BLOCK)/$(1)/pnr.log; exit 1; }
+		> pnr.log 2>&1 || $(call log_failure,placement and routing,$(BLOCK)/$(1)/pnr.log)
 
 $(BLOCK)/$(1)/clock.txt: $(BLOCK)/$(1)/final.odb flow/clock_report.tcl flow/clocknet.tcl
 	cd $(BLOCK)/$(1) && ROOT=$(CURDIR) ODB=final.odb SPEF=final.spef LIBERTY=$(3) $(DESIGN_ENV) \
 		REPORT=clock.txt openroad -exit -no_init $(CURDIR)/flow/clock_report.tcl > clock.log 2>&1 \
-		|| { rm -f $$@; tail -20 $(BLOCK)/$(1)/clock.log; exit 1; }
+		|| { rm -f clock.txt; $(call log_failure,the clock report,$(BLOCK)/$(1)/clock.log); }
 endef
 SUTRACK_LIB = $(CURDIR)/lib/sutrack__tt_025C_1v80.lib
 $(foreach name,$(VARIANTS),$(eval $(call variant,$(name),$(SUTRACK_VIEWS),$(SUTRACK_LIB),$(name),sutrack)))
 $(eval $(call variant,hs,,$(HS_LIB),kit,hs,$(HS_CONFIG)))
 $(eval $(call variant,hd,,$(HD_LIB),kit,hd,$(HD_CONFIG)))
 
-$(BLOCK)/mixed/final.gds: $(BLOCK)/mixed/final.odb flow/magic/block.tcl $(CELLS:%=cells/%.mag)
-	cd $(BLOCK)/mixed && ROOT=$(CURDIR) DEF=final.def GDS=final.gds magic -dnull -noconsole \
+# GDS of every sutrack variant from the drawn cells
+define variant_gds
+$(BLOCK)/$(1)/final.gds: $(BLOCK)/$(1)/final.odb flow/magic/block.tcl $(CELLS:%=cells/%.mag)
+	cd $(BLOCK)/$(1) && ROOT=$(CURDIR) DEF=final.def GDS=final.gds magic -dnull -noconsole \
 		-rcfile $(MAGICRC) $(CURDIR)/flow/magic/block.tcl > magic.log 2>&1 \
-		|| { tail -20 $(BLOCK)/mixed/magic.log; exit 1; }
+		|| $(call log_failure,Magic,$(BLOCK)/$(1)/magic.log)
+endef
+$(foreach name,$(VARIANTS),$(eval $(call variant_gds,$(name))))
 
 block: $(BLOCK)/mixed/final.gds $(BLOCK)/hs/final.odb
 

@@ -74,6 +74,14 @@ if {[get_ports -quiet $clockPort] eq ""} {
 }
 read_sdc [file join $root flow block.sdc]
 
+# the clock port must clock every flip-flop, because a wrong port would
+# otherwise pass placement and routing and fail only in the clock report
+set flops [llength [all_registers -cells]]
+set clocked [llength [all_registers -cells -clock [get_clocks $clockPort]]]
+if {$clocked != $flops} {
+    error "clock port $clockPort reaches the clock pin of $clocked of $flops flip-flops"
+}
+
 # floorplan, taps and power
 # the power grid's met4 and met5 straps need a core of 30 um or more, so a
 # very small design sets a low UTILIZATION

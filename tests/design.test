@@ -163,6 +163,10 @@ test design-2.5 {a missing source stops synthesis before Yosys reads any} -body 
         [regexp {Executing Verilog} [slurp [file join $designTest::build nosource synth.log]]]
 } -result {1 1 0}
 
+test design-2.7 {a module list that names only the parent leaves the flip-flops of its submodule} -body {
+    designTest::synth parent [designTest::pair FLOPS mixed TG_MODULES pair]
+} -returnCodes error -result {synthesis failed: flip-flops left unmapped: $_DFF_P_ (2 in stage)}
+
 # make
 
 test design-3.1 {the accumulator is the default design} -body {
@@ -185,5 +189,112 @@ test design-3.3 {a design without its fragment stops make} -body {
 test design-3.4 {make compare takes the accumulator alone} -body {
     lindex [designTest::make compare DESIGN=nosource DESIGN_MK=tests/cases/design/nosource.mk] 0
 } -result 2
+
+# failures that print their cause
+
+test design-3.5 {a top module that does not exist prints Yosys's message and the log's path} -body {
+    file delete -force [file join $designTest::root build block wrongtop]
+    lassign [designTest::make block DESIGN=wrongtop DESIGN_MK=tests/cases/design/wrongtop.mk] \
+        status output
+    list $status \
+        [string match "*synthesis failed, last lines of build/block/wrongtop/mixed/synth.log:*" $output] \
+        [string match "*ERROR: Module `nosuch' not found!*" $output] \
+        [string match "*cannot open*" $output]
+} -result {2 1 1 0}
+
+test design-3.6 {a utilisation that cannot place prints OpenROAD's message and the log's path} -body {
+    file delete -force [file join $designTest::root build block overfull]
+    lassign [designTest::make build/block/overfull/mixed/final.odb DESIGN=overfull \
+        DESIGN_MK=tests/cases/design/overfull.mk] status output
+    list $status \
+        [string match "*placement and routing failed, last lines of build/block/overfull/mixed/pnr.log:*" \
+            $output] \
+        [regexp {ERROR GPL-0301\] Utilization [0-9.]+ % exceeds 100%} $output]
+} -result {2 1 1}
+
+test design-3.7 {a clock port that clocks no flip-flop stops the flow before placement} -body {
+    file delete -force [file join $designTest::root build block resetclock]
+    lassign [designTest::make build/block/resetclock/mixed/final.odb DESIGN=resetclock \
+        DESIGN_MK=tests/cases/design/resetclock.mk] status output
+    set log [slurp [file join $designTest::root build block resetclock mixed pnr.log]]
+    list $status \
+        [string match "*clock port rst reaches the clock pin of 0 of 32 flip-flops*" $output] \
+        [regexp {GPL-|GRT-|DRT-} $log]
+} -result {2 1 0}
+
+test design-3.8 {a failing clock report removes its report and prints its log} -setup {
+    set block [file join $designTest::root build block reportfail]
+    file delete -force $block
+    set settings {DESIGN=reportfail DESIGN_MK=tests/cases/design/pair.mk}
+} -body {
+    designTest::make build/block/reportfail/mixed/netlist.v {*}$settings
+    spill [file join $block mixed final.odb] "no database\n"
+    spill [file join $block mixed clock.txt] "clock_period_ns 10\n"
+    file mtime [file join $block mixed clock.txt] [expr {[clock seconds] - 60}]
+    lassign [designTest::make build/block/reportfail/mixed/clock.txt {*}$settings] status output
+    list $status \
+        [string match "*the clock report failed, last lines of build/block/reportfail/mixed/clock.log:*" \
+            $output] \
+        [file exists [file join $block mixed clock.txt]]
+} -result {2 1 0}
+
+# settings on the command line
+
+test design-4.1 {the settings file is rewritten only when a setting changes} -setup {
+    set path [file join $designTest::root build block settings settings.txt]
+    file delete -force [file dirname $path]
+    set settings {DESIGN=settings DESIGN_MK=tests/cases/design/pair.mk}
+} -body {
+    designTest::make build/block/settings/settings.txt {*}$settings
+    set first [file mtime $path]
+    file mtime $path [expr {$first - 10}]
+    designTest::make build/block/settings/settings.txt {*}$settings
+    set same [expr {[file mtime $path] == $first - 10}]
+    designTest::make build/block/settings/settings.txt {*}$settings UTILIZATION=7
+    list $same [expr {[file mtime $path] > $first - 10}] \
+        [regexp {UTILIZATION='7'} [slurp $path]]
+} -result {1 1 1}
+
+test design-4.2 {a setting given on the command line rebuilds the block, an unchanged one does not} -setup {
+    file delete -force [file join $designTest::root build block rebuild]
+    set settings {DESIGN=rebuild DESIGN_MK=tests/cases/design/pair.mk}
+    set netlist build/block/rebuild/mixed/netlist.v
+} -body {
+    set built [lindex [designTest::make $netlist {*}$settings] 0]
+    set results [list $built]
+    foreach change {{} UTILIZATION=7 CLOCK_PORT=ck TOP=stage SP18_MODULES=*} {
+        lappend results [lindex [designTest::make -q $netlist {*}$settings {*}$change] 0]
+    }
+    designTest::make $netlist {*}$settings UTILIZATION=7
+    lappend results [lindex [designTest::make -q $netlist {*}$settings UTILIZATION=7] 0] \
+        [lindex [designTest::make -q $netlist {*}$settings] 0]
+} -result {0 0 1 1 1 1 0 1}
+
+test design-4.4 {sources may be absolute or given with a make variable} -setup {
+    file delete -force [file join $designTest::root build block flowhome]
+    file delete -force [file join $designTest::root build block absolute]
+} -body {
+    set flowHome [lindex [designTest::make build/block/flowhome/tg/netlist.v DESIGN=flowhome \
+        DESIGN_MK=tests/cases/design/flowhome.mk] 0]
+    set counts [clocknet::cellCounts [slurp [file join $designTest::root build block flowhome tg \
+        netlist.v]]]
+    set absolute [lindex [designTest::make build/block/absolute/tg/netlist.v DESIGN=absolute \
+        DESIGN_MK=tests/cases/design/pair.mk SOURCES=[file join $designTest::cases pair.v]] 0]
+    list $flowHome [expr {[dict get $counts DFF_TG_X1] > 0}] $absolute \
+        [dict get [clocknet::cellCounts [slurp [file join $designTest::root build block absolute tg \
+            netlist.v]]] DFF_TG_X1]
+} -result {0 1 0 4}
+
+# every variant has a GDS
+
+test design-4.3 {the GDS of every sutrack variant is a target} -setup {
+    file delete -force [file join $designTest::root build block gds]
+} -body {
+    lmap variant {mixed sp18 tg} {
+        lassign [designTest::make -n build/block/gds/$variant/final.gds DESIGN=gds \
+            DESIGN_MK=tests/cases/design/pair.mk] status output
+        list $status [regexp "cd build/block/gds/$variant && \[^\\n\]*magic" $output]
+    }
+} -result {{0 1} {0 1} {0 1}}
 
 cleanupTests

@@ -1,0 +1,7 @@
+SOURCES := tests/cases/design/pair.v
+TOP := nosuch
+CLOCK_PORT := clk
+CLOCK_PERIOD := 10
+UTILIZATION := 5
+TG_MODULES := pair
+SP18_MODULES := stage

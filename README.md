@@ -88,7 +88,7 @@ SP18_MODULES := accumulator16
 
 | variable | meaning |
 |---|---|
-| SOURCES | Verilog sources, relative to the repository, read in order |
+| SOURCES | Verilog sources, read in order. A path is relative to the repository or absolute, and may use make variables such as `$(FLOW_HOME)`. |
 | TOP | top module |
 | CLOCK_PORT | clock port, on which the SDC defines the clock and from which the clock report walks the clock nets |
 | CLOCK_PERIOD | clock period in ns, with input and output delays of a tenth of it |
@@ -96,7 +96,28 @@ SP18_MODULES := accumulator16
 | TG_MODULES | module names or glob patterns whose flip-flops are DFF_TG_X1 in the variant `mixed` |
 | SP18_MODULES | the same for DFF_SP18_X1. This list is mapped after TG_MODULES, so `SP18_MODULES := *` gives DFF_SP18_X1 to every module that TG_MODULES leaves. |
 
-SOURCES, TOP, CLOCK_PORT and CLOCK_PERIOD must be set, and the variant `mixed` needs at least one module list. The settings are checked before Yosys runs, and a missing fragment, a missing source file, a missing setting or a malformed value stops the build with its name. Synthesis stops when a module pattern matches no module, and when a generic Yosys cell (a type that begins with `$`, such as `$_DFF_P_`) is left after the flip-flops are mapped or in the mapped netlist. `make block DESIGN=NAME` builds the variant `mixed` and its sky130_fd_sc_hs twin. Another variant (`sp18`, `tg`, `hs`, `hd`) is built with `make build/block/NAME/VARIANT/clock.txt DESIGN=NAME`, which also writes the clock report. `make compare` writes the accumulator's page and accepts no other design.
+SOURCES, TOP, CLOCK_PORT and CLOCK_PERIOD must be set, and the variant `mixed` needs at least one module list. The flip-flops are mapped before the hierarchy is flattened, so a module list must name the modules whose own `always` blocks hold the flip-flops. A module list that names only their parent leaves the flip-flops of its submodules unmapped, and synthesis stops with `flip-flops left unmapped`, naming each module that still holds them.
+
+A setting given on the command line overrides the fragment, for example `make block DESIGN=NAME UTILIZATION=65`. The effective settings are kept in build/block/NAME/settings.txt, which is rewritten only when they change, so a changed setting rebuilds the design and an unchanged one does not.
+
+The settings are checked before Yosys runs, and a missing fragment, a missing source file, a missing setting or a malformed value stops the build with its name. Synthesis stops when a module pattern matches no module, and when a generic Yosys cell (a type that begins with `$`, such as `$_DFF_P_`) is left after the flip-flops are mapped or in the mapped netlist. Placement stops before the floorplan when the clock port does not reach the clock pin of every flip-flop, with the port and the count (`clock port rst reaches the clock pin of 0 of 32 flip-flops`). A failing step prints the path of its log under build/block/NAME/VARIANT and the last lines of it, which hold the tool's own message.
+
+| target | what it builds |
+|---|---|
+| `make block DESIGN=NAME` | the variant `mixed` through GDS, and its sky130_fd_sc_hs twin through routing |
+| `make build/block/NAME/VARIANT/final.gds DESIGN=NAME` | the GDS of the sutrack variant `mixed`, `sp18` or `tg` |
+| `make build/block/NAME/VARIANT/clock.txt DESIGN=NAME` | the clock report of any variant (`mixed`, `sp18`, `tg`, `hs`, `hd`), routed first if needed |
+
+`make compare` writes the accumulator's page and accepts no other design.
+
+### Signing off a design of one's own
+
+A routed sutrack variant is judged by `signoff run` with a configuration of its own in signoff/, for example signoff/NAME.toml for the design NAME. It is made from a copy of signoff/sutrack_second.toml, the configuration of the PDM decimator, with two changes:
+
+- `[routed]` names `build/block/NAME/VARIANT/final.odb` and `build/block/NAME/VARIANT/final.gds`.
+- `cells` under `[library]` lists the row cells that the block places. The routed check requires the block to use every listed row cell, so a cell that the design does not place is taken off the list. A `sp18` variant, or a `mixed` design whose module lists give all its flip-flops one type, places only one flip-flop, and the other one must be removed. TAP_X1 and FILL_X1 stay, because the flow always places them.
+
+The include of signoff/sutrack.limits.toml and the `[[corner]]` entries stay as they are. The block is built first, and the check is run from the repository root with `signoff run signoff/NAME.toml --only routed`, because the library's own checks, benches and faults belong to signoff/sutrack.toml. The routed check runs DRC in Magic and KLayout and LVS on the whole block, and its verdict is the last line of the run.
 
 ## Sign-off
 
