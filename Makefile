@@ -259,10 +259,11 @@ vmin: $(VMIN_INPUTS)
 	tclsh study/vmin/vmin.tcl fill -jobs $(VMIN_JOBS)
 	tclsh study/vmin/vmin.tcl page -target vmin
 
-# both sutrack flip-flops at 125 C and 2 MHz in every corner, and one
-# answer again with 5 ps edge points, run by CI
+# both sutrack flip-flops at 125 C and 2 MHz in every corner, each corner
+# that sets the 120 C value of doc/vmin.rst climbing from two steps under
+# it, and one answer again with 5 ps edge points, run by CI
 vmin-point: build/extracted/DFF_TG_X1.spice build/extracted/DFF_SP18_X1.spice build/extracted/INV_X1.spice \
-		$(KIT_FLOP_EXTRACTED)
+		$(KIT_FLOP_EXTRACTED) doc/vmin.rst
 	tclsh study/vmin/vmin.tcl point -jobs $(CORES)
 
 test-vmin:

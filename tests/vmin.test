@@ -317,6 +317,232 @@ test vmin-8.5 {a number stays on the line of its unit} -body {
     wrapLines "at 2 MHz and 5 C" 4
 } -result {at {2 MHz} and {5 C}}
 
+# the point at 125 C and 2 MHz replayed on the outcomes of a case, with the
+# corners in the case's order or reversed: each corner climbs from its start
+# in starts (one step for every corner, or a dict by corner), and the steps
+# that the reduction still needs are added as the point fills them; the
+# answer and the count of runs
+proc vminTest::replay {name starts {order forward}} {
+    set known [corners $name]
+    set names [dict keys $known]
+    if {$order eq "reversed"} {
+        set names [lreverse $names]
+    }
+    set outcomes [dict create]
+    set sessions [dict create]
+    set count 0
+    foreach corner $names {
+        set row {}
+        for {set index 0} {$index < $vmin::stepCount} {incr index} {
+            lappend row [vmin::outcome [dict get $known $corner] $index]
+        }
+        dict set outcomes $corner $row
+        set start [expr {[string is integer -strict $starts] ? $starts : [dict get $starts $corner]}]
+        if {[catch {vmin::climb $start $row} steps]} {
+            error "$name: the climb of $corner from step $start reaches a step without an outcome"
+        }
+        dict set sessions $corner [list [replaySession $name $corner [list climb $start] $steps $row]]
+        incr count [llength $steps]
+    }
+    for {set round 0} {$round <= $vmin::stepCount} {incr round} {
+        set corners [dict map {corner cornerSessions} $sessions {vmin::corner $cornerSessions}]
+        set result [vmin::reduce $corners]
+        if {[dict size [dict get $result need]] == 0} {
+            return [list [vmin::label $result] $count]
+        }
+        dict for {corner steps} [dict get $result need] {
+            dict lappend sessions $corner \
+                [replaySession $name $corner [list fixed {*}$steps] $steps [dict get $outcomes $corner]]
+            incr count [llength $steps]
+        }
+    }
+    error "$name: the reduction still needs steps"
+}
+
+proc vminTest::replaySession {name corner plan steps outcomes} {
+    set runs {}
+    foreach index $steps {
+        set pass [lindex $outcomes $index]
+        if {$pass eq ""} {
+            error "$name: $corner has no outcome at step $index"
+        }
+        lappend runs [dict create step $index pass $pass]
+    }
+    return [dict create plan $plan runs $runs]
+}
+
+proc vminTest::pointStarts {column} {
+    return [vmin::pointStarts [file join $vminTest::root doc vmin.rst] 120 $column]
+}
+
+# the point's climb
+
+test vmin-9.1 {DFF_TG_X1 climbing by the committed 120 C row gives the full climb's answer} -body {
+    set starts [vminTest::pointStarts "DFF_TG_X1 2 MHz"]
+    list $starts {*}[lmap {from order} [list 0 forward $starts forward $starts reversed] {
+        lindex [vminTest::replay point_tg $from $order] 0
+    }]
+} -result {{tt 0 ff 0 ss 5 sf 0 fs 5} 0.65 0.65 0.65}
+
+test vmin-9.2 {DFF_SP18_X1 climbing by the committed 120 C row gives the full climb's answer} -body {
+    set starts [vminTest::pointStarts "DFF_SP18_X1 2 MHz"]
+    list $starts {*}[lmap {from order} [list 0 forward $starts forward $starts reversed] {
+        lindex [vminTest::replay point_sp18 $from $order] 0
+    }]
+} -result {{tt 0 ff 0 ss 0 sf 0 fs 6} 0.70 0.70 0.70}
+
+test vmin-9.3 {climbs by the committed 120 C row take fewer runs than climbs from 0.30 V} -body {
+    list [lindex [vminTest::replay point_tg 0] 1] \
+        [lindex [vminTest::replay point_tg [vminTest::pointStarts "DFF_TG_X1 2 MHz"]] 1] \
+        [lindex [vminTest::replay point_sp18 0] 1] \
+        [lindex [vminTest::replay point_sp18 [vminTest::pointStarts "DFF_SP18_X1 2 MHz"]] 1]
+} -result {44 34 45 39}
+
+test vmin-9.4 {a climb that reaches a step the case does not give fails} -body {
+    vminTest::replay point_tg 11
+} -returnCodes error -result {point_tg: the climb of tt from step 11 reaches a step without an outcome}
+
+test vmin-9.5 {a start two steps under the answer 5 C colder stops at the lowest step} -body {
+    lmap index {0 1 2 3 33} {vmin::startBelow $index}
+} -result {0 0 0 1 31}
+
+# the Results table of the page
+
+# the page case with one cell of its first table replaced
+proc vminTest::pageWith {temp column text} {
+    set lines [split [slurp [file join $vminTest::cases page.rst]] \n]
+    set header [lindex $lines [lsearch -glob $lines "Temp (C)*"]]
+    set row [lsearch -glob $lines "$temp *"]
+    set first [string first $column $header]
+    set width [string length $column]
+    lset lines $row [string replace [lindex $lines $row] $first [expr {$first + $width - 1}] \
+        [format %-*s $width $text]]
+    return [makeFile [join $lines \n] vmin-page.rst]
+}
+
+proc vminTest::pageMapped {map} {
+    return [makeFile [string map $map [slurp [file join $vminTest::cases page.rst]]] vmin-page.rst]
+}
+
+test vmin-10.1 {a value is read as its step by row and column} -body {
+    set path [file join $vminTest::cases page.rst]
+    list [vmin::tableStep $path 120 "DFF_TG_X1 2 MHz"] [vmin::tableStep $path 120 "DFF_SP18_X1 2 MHz"] \
+        [vmin::tableStep $path 120 "DFF_TG_X1 100 kHz"] [vmin::tableStep $path 125 "DFF_TG_X1 100 kHz"]
+} -result {7 8 6 7}
+
+test vmin-10.2 {a starred, non-monotonic, first or top step is read as its step} -body {
+    lmap text {"0.65 *" "0.65 (n)" "0.65 * (n)" "0.30 or less" 1.95} {
+        vmin::tableStep [vminTest::pageWith 120 "DFF_TG_X1 2 MHz" $text] 120 "DFF_TG_X1 2 MHz"
+    }
+} -cleanup {
+    removeFile vmin-page.rst
+} -result {7 7 7 0 33}
+
+test vmin-10.3 {a missing page fails} -body {
+    vmin::tableStep [file join $vminTest::cases absent.rst] 120 "DFF_TG_X1 2 MHz"
+} -returnCodes error -match glob -result {cannot read *absent.rst}
+
+test vmin-10.4 {a page without the 120 C row of its first table fails, though the second has one} -body {
+    set path [makeFile [regsub -line {^120 .*\n} [slurp [file join $vminTest::cases page.rst]] ""] \
+        vmin-page.rst]
+    vmin::tableStep $path 120 "DFF_TG_X1 2 MHz"
+} -cleanup {
+    removeFile vmin-page.rst
+} -returnCodes error -match glob -result {*: the Results table has 0 rows for 120 C}
+
+test vmin-10.5 {a page with two 120 C rows fails} -body {
+    set text [slurp [file join $vminTest::cases page.rst]]
+    regexp -line {^120 .*$} $text line
+    vmin::tableStep [vminTest::pageMapped [list $line "$line\n$line"]] 120 "DFF_TG_X1 2 MHz"
+} -cleanup {
+    removeFile vmin-page.rst
+} -returnCodes error -match glob -result {*: the Results table has 2 rows for 120 C}
+
+test vmin-10.6 {a page without the column fails} -body {
+    vmin::tableStep [vminTest::pageMapped {"DFF_SP18_X1 2 MHz" "DFF_SP18_X1 4 MHz"}] 120 "DFF_SP18_X1 2 MHz"
+} -cleanup {
+    removeFile vmin-page.rst
+} -returnCodes error -match glob -result {*: the Results table has 0 columns 'DFF_SP18_X1 2 MHz'}
+
+test vmin-10.7 {a garbled value, one off the steps or past either end, or none fails} -body {
+    lmap text {0.6x 0.67 0.25 2.00 "0.35 or less" "0.65 **" none ""} {
+        set path [vminTest::pageWith 120 "DFF_TG_X1 2 MHz" $text]
+        catch {vmin::tableStep $path 120 "DFF_TG_X1 2 MHz"} message
+        regsub {^.*?: } $message ""
+    }
+} -cleanup {
+    removeFile vmin-page.rst
+} -result {{'DFF_TG_X1 2 MHz' at 120 C is '0.6x', not a supply}\
+    {'DFF_TG_X1 2 MHz' at 120 C is '0.67', not a supply step}\
+    {'DFF_TG_X1 2 MHz' at 120 C is '0.25', not a supply step}\
+    {'DFF_TG_X1 2 MHz' at 120 C is '2.00', not a supply step}\
+    {'DFF_TG_X1 2 MHz' at 120 C is '0.35 or less', not a supply step}\
+    {'DFF_TG_X1 2 MHz' at 120 C is '0.65 **', not a supply}\
+    {'DFF_TG_X1 2 MHz' at 120 C is 'none', not a supply}\
+    {'DFF_TG_X1 2 MHz' at 120 C is '', not a supply}}
+
+test vmin-10.8 {a row whose cells cross the columns of the rules fails} -body {
+    vmin::tableStep [vminTest::pageWith 120 "DFF_TG_X1 100 kHz" "0.60 0.60 0.60 0.60 0.60"] \
+        120 "DFF_TG_X1 2 MHz"
+} -cleanup {
+    removeFile vmin-page.rst
+} -returnCodes error -match glob -result {*: line 14 has text between columns}
+
+test vmin-10.9 {a page without a Results section fails} -body {
+    vmin::tableStep [vminTest::pageMapped [list "Results\n-------" "Summary\n-------"]] 120 "DFF_TG_X1 2 MHz"
+} -cleanup {
+    removeFile vmin-page.rst
+} -returnCodes error -match glob -result {*vmin-page.rst has no Results section}
+
+test vmin-10.10 {the corners that set a value are read by row and column} -body {
+    set path [file join $vminTest::cases page.rst]
+    list [vmin::tableCorners $path 120 "DFF_TG_X1 2 MHz"] [vmin::tableCorners $path 125 "DFF_TG_X1 2 MHz"] \
+        [vmin::tableCorners $path 120 "dfxtp_1 2 MHz"] [vmin::tableCorners $path 110 "dfxtp_1 2 MHz"]
+} -result {{ss fs} fs {ss sf fs} {ss sf fs}}
+
+test vmin-10.11 {a dash names no corner, and only the limiting corners start under the value} -body {
+    set text [slurp [file join $vminTest::cases page.rst]]
+    set lines [split $text \n]
+    set second [lindex [lsearch -all -glob $lines "120 *"] 1]
+    lset lines $second [string map {"ss fs  " "-      "} [lindex $lines $second]]
+    set path [makeFile [join $lines \n] vmin-page.rst]
+    list [vmin::tableCorners $path 120 "DFF_TG_X1 2 MHz"] \
+        [vmin::pointStarts $path 120 "DFF_TG_X1 2 MHz"] \
+        [vmin::pointStarts [file join $vminTest::cases page.rst] 120 "DFF_TG_X1 2 MHz"] \
+        [vmin::pointStarts [file join $vminTest::cases page.rst] 120 "DFF_TG_X1 100 kHz"]
+} -cleanup {
+    removeFile vmin-page.rst
+} -result {{} {tt 0 ff 0 ss 0 sf 0 fs 0} {tt 0 ff 0 ss 5 sf 0 fs 5} {tt 0 ff 0 ss 0 sf 0 fs 4}}
+
+test vmin-10.12 {an unknown or repeated corner fails} -body {
+    lmap text {"ss xx" "fs fs" "nokit"} {
+        set lines [split [slurp [file join $vminTest::cases page.rst]] \n]
+        set second [lindex [lsearch -all -glob $lines "120 *"] 1]
+        lset lines $second [string replace [lindex $lines $second] 29 34 [format %-6s $text]]
+        set path [makeFile [join $lines \n] vmin-page.rst]
+        catch {vmin::tableCorners $path 120 "DFF_TG_X1 2 MHz"} message
+        regsub {^.*?: } $message ""
+    }
+} -cleanup {
+    removeFile vmin-page.rst
+} -result {{the corners of 'DFF_TG_X1 2 MHz' at 120 C are 'ss xx'}\
+    {the corners of 'DFF_TG_X1 2 MHz' at 120 C are 'fs fs'}\
+    {the corners of 'DFF_TG_X1 2 MHz' at 120 C are 'nokit'}}
+
+test vmin-10.13 {a page without the table of limiting corners, or without its 120 C row, fails} -body {
+    set text [slurp [file join $vminTest::cases page.rst]]
+    set cut [string range $text 0 [string first "The corners below" $text]-1]
+    set first [list [catch {vmin::tableCorners [makeFile $cut vmin-page.rst] 120 "DFF_TG_X1 2 MHz"} message] \
+        [regsub {^.*?(has|: )} $message {\1}]]
+    set lines [split $text \n]
+    set lines [lreplace $lines [lindex [lsearch -all -glob $lines "120 *"] 1] \
+        [lindex [lsearch -all -glob $lines "120 *"] 1]]
+    list $first [catch {vmin::tableCorners [makeFile [join $lines \n] vmin-page.rst] 120 \
+        "DFF_TG_X1 2 MHz"} message] [regsub {^.*?: } $message ""]
+} -cleanup {
+    removeFile vmin-page.rst
+} -result {{1 {has no table of limiting corners}} 1 {the table of limiting corners has 0 rows for 120 C}}
+
 if {[info script] eq $::argv0} {
     set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
     cleanupTests

@@ -268,6 +268,11 @@ proc vmin::climbNext {state pass} {
     return [list $index 0 $streak [expr {$index >= $stepCount}]]
 }
 
+# a climb above -40 C starts two steps below the answer 5 C colder
+proc vmin::startBelow {index} {
+    return [expr {max(0, $index - 2)}]
+}
+
 # the steps a climb runs when outcome(index) is given by a list
 proc vmin::climb {start outcomes} {
     set state [climbStart $start]
@@ -634,4 +639,135 @@ proc vmin::unfinished {base} {
         }
     }
     return $folders
+}
+
+# the text of one cell of a table in the Results section of a page that
+# page.tcl wrote, by the table's place in the section (0 for the values, 1
+# for the corners that set them), temperature and column header
+proc vmin::tableText {path table temp column} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set lines [split [slurp $path] \n]
+    set heading [lsearch -exact $lines Results]
+    if {$heading < 0 || [lindex $lines $heading+1] ne "-------"} {
+        error "$path has no Results section"
+    }
+    set names {"Results table" "table of limiting corners"}
+    set name [lindex $names $table]
+
+    # the tables of the section, each a list of rows cut at the columns of
+    # its rules
+    set tables {}
+    set number [expr {$heading + 2}]
+    while {[llength $tables] <= $table} {
+        while {$number < [llength $lines] && ![regexp {^=+(  =+)*$} [lindex $lines $number]]} {
+            if {[regexp {^-+$} [lindex $lines $number]]} {
+                set number [llength $lines]
+                break
+            }
+            incr number
+        }
+        if {$number >= [llength $lines]} {
+            error "$path has no $name"
+        }
+        set rule [lindex $lines $number]
+        if {[lindex $lines $number+2] ne $rule} {
+            error "$path: the $name does not begin at line [expr {$number + 1}]"
+        }
+        set spans [regexp -all -indices -inline {=+} $rule]
+        set rows {}
+        for {set at [expr {$number + 1}]} {$at < [llength $lines]} {incr at} {
+            set line [lindex $lines $at]
+            if {$line eq $rule} {
+                if {$at == $number + 2} {
+                    continue
+                }
+                break
+            }
+            if {[string length $line] > [string length $rule]} {
+                error "$path: line [expr {$at + 1}] runs past the table"
+            }
+            set cells {}
+            set gap 0
+            foreach span $spans {
+                lassign $span first last
+                if {[string trim [string range $line $gap $first-1]] ne ""} {
+                    error "$path: line [expr {$at + 1}] has text between columns"
+                }
+                lappend cells [string trim [string range $line $first $last]]
+                set gap [expr {$last + 1}]
+            }
+            lappend rows $cells
+        }
+        if {$at >= [llength $lines]} {
+            error "$path: the [lindex $names [llength $tables]] has no closing rule"
+        }
+        lappend tables $rows
+        set number [expr {$at + 1}]
+    }
+    set rows [lindex $tables $table]
+    set header [lindex $rows 0]
+
+    set columns [lsearch -exact -all $header $column]
+    if {[llength $columns] != 1} {
+        error "$path: the $name has [llength $columns] columns '$column'"
+    }
+    set found [lsearch -exact -all -index 0 [lrange $rows 1 end] $temp]
+    if {[llength $found] != 1} {
+        error "$path: the $name has [llength $found] rows for $temp C"
+    }
+    return [lindex $rows [lindex $found 0]+1 [lindex $columns 0]]
+}
+
+# a value of the Results table, as a step
+proc vmin::tableStep {path temp column} {
+    variable stepCount
+    variable stepSize
+    set text [tableText $path 0 $temp $column]
+
+    # labels as vmin::label writes them, where none is no supply
+    if {![regexp {^(\d\.\d\d)( or less)?(?: \*)?(?: \(n\))?$} $text -> value less]} {
+        error "$path: '$column' at $temp C is '$text', not a supply"
+    }
+    set index [expr {round(($value - [supply 0]) / $stepSize)}]
+    if {$index < 0 || $index >= $stepCount || [supply $index] ne $value || ($less ne "" && $index != 0)} {
+        error "$path: '$column' at $temp C is '$text', not a supply step"
+    }
+    return $index
+}
+
+# the corners that set a value of the Results table, from the table below
+# it; a dash, where the value is the first step, names none
+proc vmin::tableCorners {path temp column} {
+    variable corners
+    set text [tableText $path 1 $temp $column]
+    if {$text eq "-"} {
+        return {}
+    }
+    set names [regexp -all -inline {\S+} $text]
+    if {[llength $names] == 0 || [llength [lsort -unique $names]] != [llength $names]} {
+        error "$path: the corners of '$column' at $temp C are '$text'"
+    }
+    foreach name $names {
+        if {$name ni $corners} {
+            error "$path: the corners of '$column' at $temp C are '$text'"
+        }
+    }
+    return $names
+}
+
+# the climb's start of each corner at a temperature 5 C above a row of the
+# page: two steps under the value where the corner set it, because there
+# its own minimum is the value, and the lowest step elsewhere, because the
+# page keeps no other corner minimum
+proc vmin::pointStarts {path temp column} {
+    variable corners
+    set step [tableStep $path $temp $column]
+    set limiting [tableCorners $path $temp $column]
+    set starts [dict create]
+    foreach corner $corners {
+        dict set starts $corner [expr {$corner in $limiting ? [startBelow $step] : 0}]
+    }
+    return $starts
 }

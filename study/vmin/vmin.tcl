@@ -93,7 +93,7 @@ proc startFrom {base cell frequency corner temp} {
     if {$minimum eq ""} {
         return 0
     }
-    return [expr {max(0, $minimum - 2)}]
+    return [vmin::startBelow $minimum]
 }
 
 proc runSession {folder cell corner temp frequency plan {step ""}} {
@@ -215,13 +215,28 @@ switch -- $command {
         set start [clock milliseconds]
         if {[catch {
             lassign [inputs] models netlists edge
+
+            # climbs start by the rule of a session, from the committed
+            # page's value and limiting corners 5 C colder
+            set page [file join $root doc vmin.rst]
+            set below [expr {$temp - 5}]
+            set starts [dict create]
+            foreach cell $cells {
+                set column "$cell [dict get $vmin::frequencyNames $frequency]"
+                dict set starts $cell [vmin::pointStarts $page $below $column]
+                puts "vmin point: $cell climbs from\
+                    [join [lmap {corner step} [dict get $starts $cell] {
+                        format "%s %s V" $corner [vmin::supply $step]
+                    }] {, }], by the $below C row of doc/vmin.rst"
+            }
+
             set folders {}
             set folderCells [dict create]
             foreach corner {ss fs tt sf ff} {
                 foreach cell $cells {
                     set folder [folder $base $cell $frequency $corner $temp]
-                    spill [file join $folder deck.spice] \
-                        [vmin::deck $cell $netlists $models $corner $temp $frequency {climb 0} $edge]
+                    spill [file join $folder deck.spice] [vmin::deck $cell $netlists $models $corner $temp \
+                        $frequency [list climb [dict get $starts $cell $corner]] $edge]
                     lappend folders $folder
                     dict set folderCells $folder $cell
                 }

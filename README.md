@@ -38,7 +38,7 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 | `make race-yield` | the rising-edge race of DFF_SP18_X1 in 1,000 mismatch samples, every sample in doc/sp18_race_yield.txt |
 | `make sizing-sp18` | `make race`, then `make race-yield`, never run by CI |
 | `make vmin` | the minimum supply of DFF_TG_X1, DFF_SP18_X1 and sky130_fd_sc_hd__dfxtp_1 at 100 kHz and 2 MHz from -40 C to 125 C in every corner, written to doc/vmin.rst; 9.3 CPU-hours and 1.6 hours on six jobs in the run that doc/vmin.rst names, so it is run in the background with `VMIN_JOBS=N`, and an interrupted run resumes from its result files; never run by CI |
-| `make vmin-point` | both sutrack flip-flops at 125 C and 2 MHz in every corner, and one answer again with the time step halved across the edges, for CI |
+| `make vmin-point` | both sutrack flip-flops at 125 C and 2 MHz in every corner, and one answer again with the time step halved across the edges, for CI. It starts each climb by the search's own rule from the 120 C row of doc/vmin.rst: a corner that sets the 120 C value there starts two steps under it, and the others start at 0.30 V, because the page keeps no other corner's minimum. |
 | `make test-vmin` | the reduction, climb and reader tests of the minimum-supply search (tests/vmin.test) alone, in seconds |
 | `make block` | the accumulator block, or the design of `DESIGN=NAME`, in its variant `mixed`, synthesised, placed, routed and written as GDS, and its sky130_fd_sc_hs twin |
 | `make compare` | every variant of the accumulator (`mixed`, `sp18`, `tg`) and the sky130_fd_sc_hs and sky130_fd_sc_hd twins, with the clock-net report in doc/block.rst, never run by CI |
