@@ -98,15 +98,16 @@ proc run {libraryName cellName cornerName} {
     if {[dict exists $cell clock]} {
         set status [catch {
             char::flopSession $cellName $cell $corner $folder $netlist $ports $models
-        } usage]
+        } result]
     } else {
         set status [catch {
-            char::session $folder [char::deck $cellName $cell $corner $netlist $ports $models]
-        } usage]
+            char::gateSession $cellName $cell $corner $netlist $ports $models $folder
+        } result]
     }
     if {$status} {
-        fail "$cellName at $cornerName: $usage"
+        fail "$cellName at $cornerName: $result"
     }
+    lassign $result usage cell
     if {[catch {char::readResults [file join $folder result.txt] $cellName $cell} values]} {
         fail $values
     }
@@ -127,10 +128,16 @@ proc liberty {libraryName cornerName} {
         set folder [sessionFolder $cornerName $cellName]
         if {[catch {
             set values [char::readResults [file join $folder result.txt] $cellName $cell]
+            set searched [char::searchedOutputs $cell]
+            set cell [char::withLimits $cell $values]
             if {[dict exists $cell clock]} {
                 set figures [char::reduceFlop $values $cell $corner]
             } else {
                 set figures [char::reduce $values $cell $corner]
+            }
+            foreach output $searched {
+                char::checkLimit [char::cornerSlews $figures] $char::lastTransition \
+                    [dict get $cell outputs $output max_capacitance]
             }
             set lefPath [string map [list {{cell}} $cellName {$PDK_ROOT} [pdkRoot]] \
                 [dict get $library lef]]
@@ -286,6 +293,9 @@ proc constraintFolder {cornerName cellName} {
     return [file join $::root build constraints $cornerName $cellName]
 }
 
+# the entries of a flip-flop's constraint tables in the committed Liberty,
+# and the cell with that Liberty's max_capacitance, at whose loads its
+# tables were measured
 proc constraintEntriesOf {cellName cell corner} {
     set path [file join $::root lib sutrack__[dict get $corner name].lib]
     if {![file readable $path]} {
@@ -293,11 +303,17 @@ proc constraintEntriesOf {cellName cell corner} {
     }
     if {[catch {
         set library [char::cornerLibrary [slurp $path] $corner [dict keys [flops]]]
-        char::constraintEntries $library $cellName $cell
-    } entries]} {
-        error "[file join lib [file tail $path]]: $entries"
+        set output [lindex [char::flopPins $cell] 2]
+        set pin [char::child [char::child $library cell $cellName] pin $output]
+        if {![dict exists $pin attributes max_capacitance]} {
+            error "$cellName has no max_capacitance on $output"
+        }
+        dict set cell outputs $output max_capacitance [dict get $pin attributes max_capacitance]
+        list [char::constraintEntries $library $cellName $cell] $cell
+    } found]} {
+        error "[file join lib [file tail $path]]: $found"
     }
-    return $entries
+    return $found
 }
 
 proc constraints {cellName cornerName} {
@@ -308,9 +324,10 @@ proc constraints {cellName cornerName} {
     set corner [cornerOf $cornerName]
     set folder [constraintFolder $cornerName $cellName]
     lassign [sessionInputs $cellName $folder] models netlist ports
-    if {[catch {constraintEntriesOf $cellName $cell $corner} entries]} {
-        fail "$cellName at $cornerName: $entries"
+    if {[catch {constraintEntriesOf $cellName $cell $corner} found]} {
+        fail "$cellName at $cornerName: $found"
     }
+    lassign $found entries cell
     if {[catch {
         char::constraintSession $cellName $cell $corner $folder $netlist $ports $models $entries
     } usage]} {
@@ -340,7 +357,7 @@ proc checkConstraints {} {
         foreach {cellName cell} [flops] {
             set path [file join [constraintFolder $cornerName $cellName] result.txt]
             if {[catch {
-                set entries [constraintEntriesOf $cellName $cell $corner]
+                set entries [lindex [constraintEntriesOf $cellName $cell $corner] 0]
                 if {![file readable $path]} {
                     error "no results, the session did not finish"
                 }

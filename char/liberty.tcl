@@ -118,6 +118,9 @@ proc char::cellHead {name area leakage} {
     lappend lines "        cell_leakage_power : [fixed [mean [lmap pair $leakage {lindex $pair 1}]] 10];"
     foreach pair $leakage {
         lassign $pair state power
+        if {[dict size $state] == 0} {
+            continue
+        }
         lappend lines "        leakage_power () \{" \
             "            when : \"[when $state]\";" \
             "            value : [fixed $power 10];" \
@@ -459,19 +462,27 @@ proc char::verilog {name cell library} {
     lappend lines ""
     dict for {output spec} [dict get $cell outputs] {
         set function [dict get $spec function]
-        lappend lines "    assign $output = [string map {! ~} $function];"
+        if {[dict exists {0 1'b0 1 1'b1} $function]} {
+            set value [dict get {0 1'b0 1 1'b1} $function]
+        } else {
+            set value [string map {! ~} $function]
+        }
+        lappend lines "    assign $output = $value;"
     }
-    lappend lines "" "    specify"
+    set paths {}
     foreach output $outputs {
         set pin [child $libraryCell pin $output]
         foreach timing [children $pin timing] {
             set related [dict get $timing attributes related_pin]
             set rise [tableValue [tableOf [child $timing cell_rise]] $row $column]
             set fall [tableValue [tableOf [child $timing cell_fall]] $row $column]
-            lappend lines [format "        (%s => %s) = (%.3f, %.3f);" $related $output $rise $fall]
+            lappend paths [format "        (%s => %s) = (%.3f, %.3f);" $related $output $rise $fall]
         }
     }
-    lappend lines "    endspecify" "endmodule" "`endcelldefine"
+    if {[llength $paths] > 0} {
+        lappend lines "" "    specify" {*}$paths "    endspecify"
+    }
+    lappend lines "endmodule" "`endcelldefine"
     return "[join $lines \n]\n"
 }
 

@@ -16,6 +16,14 @@ namespace eval char {
 
     # grid point of the pin capacitances and the Verilog delays
     variable reference {2 2}
+
+    # max_capacitance search: the load in pF at which the slowest output
+    # transition, driven by the largest input transition, reaches it
+    variable limitBounds {0.0005 1.0}
+    variable limitSteps 12
+    variable limitProbe 0.05
+    variable limitRound 0.001
+    variable limitWindow 30e-9
 }
 
 # grids
@@ -47,6 +55,147 @@ proc char::loads {maxCapacitance} {
     variable firstLoad
     variable points
     return [geometric $firstLoad $maxCapacitance $points]
+}
+
+# max_capacitance search
+
+# the slowest of a list of slews in ns, the first of equal ones; "" stands
+# for an output that never reached its 80 % point, which is slower than any
+proc char::slowestIndex {slews} {
+    if {[llength $slews] == 0} {
+        error "no slew to compare"
+    }
+    set worst 0
+    set index 0
+    foreach slew $slews {
+        if {$slew ne "" && ![string is double -strict $slew]} {
+            error "slew '$slew' is no number"
+        }
+        set best [lindex $slews $worst]
+        if {$best ne "" && ($slew eq "" || $slew > $best)} {
+            set worst $index
+        }
+        incr index
+    }
+    return $worst
+}
+
+proc char::overLimit {slew limit} {
+    if {$slew eq ""} {
+        return 1
+    }
+    if {![string is double -strict $slew]} {
+        error "slew '$slew' is no number"
+    }
+    return [expr {$slew > $limit}]
+}
+
+# the largest load within the limit, by bisection of the load's logarithm
+# to a fixed count of steps; slewAt is a command prefix that takes a load
+# in pF and returns the slew in ns, or ""
+proc char::limitLoad {slewAt low high steps limit} {
+    set slew [{*}$slewAt $low]
+    if {$slew eq "" || [overLimit $slew $limit]} {
+        error "the slew at the least load $low pF is [expr {$slew eq "" ? "not reached" : "$slew ns"}],\
+            over $limit ns"
+    }
+    if {![overLimit [{*}$slewAt $high] $limit]} {
+        error "the slew at the greatest load $high pF stays within $limit ns"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[overLimit [{*}$slewAt $middle] $limit]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $low
+}
+
+# a load rounded down to the rounding step, which must leave a load grid
+proc char::roundLimit {load} {
+    variable limitRound
+    variable firstLoad
+    if {![string is double -strict $load]} {
+        error "load '$load' is no number"
+    }
+    set rounded [format %.6g [expr {floor($load / $limitRound + 1e-9) * $limitRound}]]
+    if {$rounded <= $firstLoad} {
+        error "max_capacitance $load pF rounds down to $rounded pF, no more than the first load"
+    }
+    return $rounded
+}
+
+# max_capacitance of one output over its candidate transitions: each is
+# probed at one load, the slowest is searched, and every other must stay
+# within the limit at the result, or it is searched below it in turn;
+# slewOf is a command prefix that takes a candidate and a load
+proc char::searchLimit {candidates slewOf limit} {
+    variable limitBounds
+    variable limitSteps
+    variable limitProbe
+    set slews [lmap candidate $candidates {{*}$slewOf $candidate $limitProbe}]
+    set searched [slowestIndex $slews]
+    set high [lindex $limitBounds 1]
+    for {set round 0} {$round < [llength $candidates]} {incr round} {
+        set found [roundLimit [limitLoad [list {*}$slewOf [lindex $candidates $searched]] \
+            [lindex $limitBounds 0] $high $limitSteps $limit]]
+        set over {}
+        set overSlews {}
+        set index 0
+        foreach candidate $candidates {
+            set slew [{*}$slewOf $candidate $found]
+            if {[overLimit $slew $limit]} {
+                lappend over $index
+                lappend overSlews $slew
+            }
+            incr index
+        }
+        if {[llength $over] == 0} {
+            return $found
+        }
+        set searched [lindex $over [slowestIndex $overSlews]]
+        set high $found
+    }
+    error "no load keeps every transition within $limit ns"
+}
+
+# the output slews of a cell's figures at the largest input transition and
+# max_capacitance, in ns, for a gate's every arc and for a flip-flop's Q
+proc char::cornerSlews {figures} {
+    set tables {}
+    if {[dict exists $figures arcs]} {
+        foreach arc [dict get $figures arcs] {
+            lappend tables [dict get $arc rise_transition] [dict get $arc fall_transition]
+        }
+    } else {
+        lappend tables [dict get $figures rise_transition] [dict get $figures fall_transition]
+    }
+    if {[llength $tables] == 0} {
+        error "no transition table"
+    }
+    return [lmap table $tables {lindex $table end end}]
+}
+
+# a searched max_capacitance must leave the slowest transition at the limit
+# within its rounding: at most the limit, and short of it by no more than
+# one rounding step of load, in proportion, and half a percent
+proc char::checkLimit {slews limit maxCapacitance} {
+    variable limitRound
+    set worst [lindex $slews [slowestIndex $slews]]
+    if {$worst eq ""} {
+        error "a transition at max_capacitance has no slew"
+    }
+    set short [expr {$limitRound / $maxCapacitance + 0.005}]
+    if {$worst > $limit * 1.002} {
+        error "at max_capacitance $maxCapacitance pF the slowest transition is $worst ns, over $limit ns"
+    }
+    if {$worst < $limit * (1 - $short)} {
+        error "at max_capacitance $maxCapacitance pF the slowest transition is $worst ns,\
+            short of $limit ns by more than its rounding"
+    }
+    return $worst
 }
 
 proc char::gridIndex {index} {
@@ -234,6 +383,43 @@ proc char::num {value} {
     return [format %.6g $value]
 }
 
+# an input's levels before and after its edge; ngspice reads the deck's
+# parameter names in lower case, and a command typed into its pipe as sent
+proc char::levelSetup {pin before after} {
+    set name [string tolower $pin]
+    return [list "alterparam ${name}_lo = $before" "alterparam ${name}_hi = $after"]
+}
+
+# the side inputs of a block at their levels
+proc char::sideSetup {item inputs vdd} {
+    set lines {}
+    foreach pin $inputs {
+        if {$pin ne [dict get $item input]} {
+            set value [num [expr {[dict get $item side $pin] * $vdd}]]
+            lappend lines {*}[levelSetup $pin $value $value]
+        }
+    }
+    return $lines
+}
+
+proc char::edgeSetup {input inputEdge vdd} {
+    if {$inputEdge eq "rise"} {
+        return [levelSetup $input 0 $vdd]
+    }
+    return [levelSetup $input $vdd 0]
+}
+
+# 20 to 80 % time of an output edge, as an ngspice measurement
+proc char::slewMeasure {output edge vdd} {
+    variable thresholds
+    set low [num [expr {[dict get $thresholds low] * $vdd}]]
+    set high [num [expr {[dict get $thresholds high] * $vdd}]]
+    if {$edge eq "rise"} {
+        return "trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
+    }
+    return "trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
+}
+
 # one ngspice deck for a cell at a corner; models is the model library or ""
 proc char::deck {name cell corner netlistPath ports models} {
     variable thresholds
@@ -245,8 +431,6 @@ proc char::deck {name cell corner netlistPath ports models} {
     set outputs [dict keys [dict get $cell outputs]]
     set nodes [portNodes $ports $cell]
     set mid [num [expr {[dict get $thresholds delay] * $vdd}]]
-    set low [num [expr {[dict get $thresholds low] * $vdd}]]
-    set high [num [expr {[dict get $thresholds high] * $vdd}]]
 
     set lines [list "* generated by char/char.tcl, $name at [dict get $corner name], do not edit"]
     if {$models ne ""} {
@@ -269,13 +453,17 @@ proc char::deck {name cell corner netlistPath ports models} {
     }
 
     lappend lines "" ".control" "set noaskquit" "echo \"cell $name\" > result.txt"
+    foreach output $outputs {
+        lappend lines "echo \"limit:$output [format %.9g [dict get $cell outputs $output max_capacitance]]\"\
+            >> result.txt"
+    }
 
     # leakage of every input state
     set index 0
     foreach state [states $inputs] {
         dict for {pin level} $state {
             set value [num [expr {$level * $vdd}]]
-            lappend lines "alterparam ${pin}_lo = $value" "alterparam ${pin}_hi = $value"
+            lappend lines {*}[levelSetup $pin $value $value]
         }
         lappend lines reset op "let current = -i(vsupply)" \
             "echo \"leakage:$index \$&current\" >> result.txt" "destroy all"
@@ -296,29 +484,15 @@ proc char::deck {name cell corner netlistPath ports models} {
 
         # each edge starts from the DC state, as no internal node of a
         # stack settles within a window
-        lappend lines "" "* block $block: $input to $output, [when [dict get $item side]]"
-        foreach pin $inputs {
-            if {$pin ne $input} {
-                set value [num [expr {[dict get $item side $pin] * $vdd}]]
-                lappend lines "alterparam ${pin}_lo = $value" "alterparam ${pin}_hi = $value"
-            }
-        }
-        lappend lines \
+        lappend lines "" "* block $block: $input to $output, [when [dict get $item side]]" \
+            {*}[sideSetup $item $inputs $vdd] \
             "compose transitions values [join $transitions]" \
             "compose loads values [join $loads]" \
             "compose settles values [join $settles]"
         foreach inputEdge {rise fall} {
             set edge [outputEdge $sense $inputEdge]
-            if {$inputEdge eq "rise"} {
-                lappend lines "alterparam ${input}_lo = 0" "alterparam ${input}_hi = $vdd"
-            } else {
-                lappend lines "alterparam ${input}_lo = $vdd" "alterparam ${input}_hi = 0"
-            }
-            if {$edge eq "rise"} {
-                set slew "trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
-            } else {
-                set slew "trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
-            }
+            set slew [slewMeasure $output $edge $vdd]
+            lappend lines {*}[edgeSetup $input $inputEdge $vdd]
             lappend lines \
                 "let row = 0" \
                 "while row < [llength $transitions]" \
@@ -410,12 +584,116 @@ proc char::session {folder deck} {
     return [dict merge [dict create runs $runs transient_s $transient] [readUsage $folder]]
 }
 
+# a gate's session through a pipe: max_capacitance of each output that the
+# cell table leaves open is searched first, and the grid of the deck runs
+# on its result; returns the usage, and the cell with its limits
+
+# the lines of a deck before its control section, and those inside it
+proc char::deckParts {text} {
+    set lines [split [string trimright $text \n] \n]
+    set first [lsearch -exact $lines .control]
+    set last [lsearch -exact $lines .endc]
+    if {$first < 0 || $last < $first} {
+        error "the deck has no control section"
+    }
+    set control [lsearch -all -inline -exact -not [lrange $lines $first+1 $last-1] quit]
+    return [list "[join [concat [lrange $lines 0 $first-1] .end] \n]\n" $control]
+}
+
+# the slew in ns of one block's output at the largest input transition
+# and a load in pF, or "" where the output has not reached its 80 % point
+# by the end of the window
+proc char::gateSlew {cell corner candidate load} {
+    variable thresholds
+    variable start
+    variable maxStep
+    variable lastTransition
+    variable limitWindow
+    lassign $candidate block inputEdge
+    set item [lindex [blocks $cell] $block]
+    set vdd [dict get $corner vdd]
+    set input [dict get $item input]
+    set output [dict get $item output]
+    set edge [outputEdge [dict get $item sense] $inputEdge]
+    set stop [expr {$start + [ramp $lastTransition] + $limitWindow}]
+    ask {*}[sideSetup $item [dict get $cell inputs] $vdd] {*}[edgeSetup $input $inputEdge $vdd] \
+        "alterparam tr = [num [expr {$lastTransition * 1e-9}]]" \
+        "alterparam cl = [num [expr {$load * 1e-12}]]" \
+        reset "tran 1p [num [expr {$stop + 10e-12}]] 0 [num $maxStep]" \
+        "meas tran slew [slewMeasure $output $edge $vdd]" \
+        "meas tran final find v($output) at=[num $stop]"
+    set values [fetch {slew final}]
+    ask "destroy all"
+    return [limitSlew $values $edge $vdd]
+}
+
+# a probe's slew in ns; a missing slew stands for a slow edge only where
+# the output is still short of its 80 % point
+proc char::limitSlew {values edge vdd} {
+    variable thresholds
+    set slew [dict get $values slew]
+    if {$slew ne ""} {
+        return [expr {$slew * 1e9}]
+    }
+    set final [dict get $values final]
+    set share [expr {$edge eq "rise" ? [dict get $thresholds high] : [dict get $thresholds low]}]
+    if {$final eq "" || ($edge eq "rise" ? $final >= $share * $vdd : $final <= $share * $vdd)} {
+        error "no slew of the $edge edge, which ends at [expr {$final eq "" ? "no value" : "$final V"}]"
+    }
+    return ""
+}
+
+# outputs whose max_capacitance the cell table leaves to the search
+proc char::searchedOutputs {cell} {
+    set outputs {}
+    dict for {output spec} [dict get $cell outputs] {
+        if {![dict exists $spec max_capacitance]} {
+            lappend outputs $output
+        }
+    }
+    return $outputs
+}
+
+proc char::gateSession {name cell corner netlistPath ports models folder} {
+    variable lastTransition
+    variable limitBounds
+    set provisional $cell
+    foreach output [searchedOutputs $cell] {
+        dict set provisional outputs $output max_capacitance [lindex $limitBounds 1]
+    }
+    lassign [deckParts [deck $name $provisional $corner $netlistPath $ports $models]] circuit
+    pipeOpen $folder $circuit
+    set status [catch {
+        foreach output [searchedOutputs $cell] {
+            set candidates {}
+            set block 0
+            foreach item [blocks $cell] {
+                if {[dict get $item output] eq $output} {
+                    lappend candidates [list $block rise] [list $block fall]
+                }
+                incr block
+            }
+            if {[llength $candidates] == 0} {
+                error "output $output has no arc, so its max_capacitance cannot be searched"
+            }
+            dict set cell outputs $output max_capacitance \
+                [searchLimit $candidates [list char::gateSlew $provisional $corner] $lastTransition]
+        }
+        ask {*}[lindex [deckParts [deck $name $cell $corner $netlistPath $ports $models]] 1]
+    } message]
+    set usage [pipeClose]
+    if {$status} {
+        error $message
+    }
+    return [list $usage $cell]
+}
+
 # results
 
 # every result name of a combinational cell
 proc char::combinationalKeys {cell} {
     variable points
-    set keys {}
+    set keys [lmap output [dict keys [dict get $cell outputs]] {string cat limit: $output}]
     for {set state 0} {$state < (1 << [llength [dict get $cell inputs]])} {incr state} {
         lappend keys leakage:$state
     }
@@ -481,6 +759,24 @@ proc char::parseNamed {text cellName keys {absent ""}} {
         }
     }
     return $values
+}
+
+# the cell with the max_capacitance of each output that its session used;
+# a value that the cell table fixes must be the one the session used
+proc char::withLimits {cell values} {
+    dict for {output spec} [dict get $cell outputs] {
+        set used [dict get $values limit:$output]
+        if {$used <= 0} {
+            error "max_capacitance of $output is $used pF"
+        }
+        if {[dict exists $spec max_capacitance]
+                && abs([dict get $spec max_capacitance] - $used) > 1e-9 * $used} {
+            error "the session used max_capacitance $used pF for $output, the cell table gives\
+                [dict get $spec max_capacitance] pF"
+        }
+        dict set cell outputs $output max_capacitance $used
+    }
+    return $cell
 }
 
 proc char::parseResults {text cellName cell} {

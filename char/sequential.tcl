@@ -454,17 +454,36 @@ proc char::flopStates {cell} {
     return [states [flopPins $cell]]
 }
 
-# every figure of a flip-flop at one corner, as result lines
+# the slew in ns of Q storing value with the largest clock transition and
+# a load in pF, or "" where Q has not reached its 80 % point
+proc char::flopSlew {cell corner value load} {
+    variable lastTransition
+    variable firstTransition
+    variable ample
+    set output [lindex [flopPins $cell] 2]
+    dict set cell outputs $output max_capacitance $load
+    set values [clockToQ $cell $corner $value $lastTransition $load setup [dict get $ample setup] \
+        $firstTransition]
+    return [limitSlew $values [expr {$value ? "rise" : "fall"}] [dict get $corner vdd]]
+}
+
+# every figure of a flip-flop at one corner, as result lines; returns the
+# usage, and the cell with the max_capacitance that its session searched
 proc char::flopSession {name cell corner folder netlistPath ports models} {
     variable reference
     variable ample
     variable constraintTransitions
+    variable lastTransition
     pipeOpen $folder [flopDeck $name $cell $corner $netlistPath $ports $models]
     lassign [flopPins $cell] clock data output
+    if {$output in [searchedOutputs $cell]} {
+        dict set cell outputs $output max_capacitance \
+            [searchLimit {1 0} [list char::flopSlew $cell $corner] $lastTransition]
+    }
     set loads [loads [dict get $cell outputs $output max_capacitance]]
     set referenceLoad [lindex $loads [lindex $reference 1]]
     set transitions [transitions]
-    set lines [list "cell $name"]
+    set lines [list "cell $name" "limit:$output [dict get $cell outputs $output max_capacitance]"]
 
     set index 0
     foreach state [flopStates $cell] {
@@ -540,14 +559,14 @@ proc char::flopSession {name cell corner folder netlistPath ports models} {
     set channel [open [file join $folder result.txt] w]
     puts $channel [join $lines \n]
     close $channel
-    return $usage
+    return [list $usage $cell]
 }
 
 # every result name of a flip-flop
 proc char::flopKeys {cell} {
     variable points
     variable constraintTransitions
-    set keys {}
+    set keys [list limit:[lindex [flopPins $cell] 2]]
     for {set index 0} {$index < [llength [flopStates $cell]]} {incr index} {
         lappend keys leakage:$index
     }

@@ -10,15 +10,17 @@ the layout's wiring capacitance, and it uses the models of
 Sessions
 --------
 
-``char/cells.tcl`` lists each cell's inputs, its output functions and the
-max_capacitance of each output. The timing arcs, their senses and the side
+``char/cells.tcl`` lists each cell's inputs and its output functions, and
+the max_capacitance of an output whose limit is fixed (the kit cells of the
+reference set and the tie cells). The timing arcs, their senses and the side
 states that let each arc through are derived from the functions.
 ``char/corners.tcl`` lists the corners.
 
 One ngspice session runs each cell at each corner, in
-``build/char/CORNER/CELL/``. It loads the models once and steps through every
-arc, side state and grid point in a ``.control`` loop with ``alterparam`` and
-``reset``. Every edge is a transient of its own that starts from the DC state
+``build/char/CORNER/CELL/``. It is driven through a pipe (``ngspice -p``),
+loads the models once, searches each output's max_capacitance at that corner
+(below), and then steps through every arc, side state and grid point with
+``alterparam`` and ``reset``. Every edge is a transient of its own that starts from the DC state
 before it, because the inner node of a transistor stack does not settle
 within a measurement window. The maximum time step is 5 ps, and every run
 ends with ``destroy all``. ngspice runs on one thread (``set num_threads=1``
@@ -88,26 +90,65 @@ The window of a grid point is the input ramp, plus 0.5 ns, plus 10 ns times
 the ratio of the load to max_capacitance. A result is refused when the
 output ends the window more than 2 % of VDD from its rail.
 
-The max_capacitance of a sutrack output is the load at which its slowest
-output transition reaches 1.5 ns at tt_025C_1v80 with a 1.5 ns input, the
-rule that the kit's own tables follow. It was read from the tt Liberty by
-linear interpolation on the last two loads and rounded down.
+Output limit
+------------
 
-.. list-table::
+The max_capacitance of a sutrack output is the load at which its slowest
+output transition reaches 1.5 ns with a 1.5 ns input, the rule that the
+kit's own tables follow, and it is found at every corner by that corner's
+session, so the ss Liberty holds the ss limit. The session first runs every
+arc, side state and edge of the output (Q rising and falling from CLK for a
+flip-flop) at 0.05 pF and takes the slowest. It bisects the logarithm of the
+load between 0.5 fF and 1 pF in 12 steps, about 0.2 % of load, keeping the
+side that stays within 1.5 ns, and rounds down to 1 fF. Every other
+transition is then run at that load, and one that is still slower than
+1.5 ns is searched in turn below it. A missing slew counts as too slow only
+where the output has not reached its 80 % point within 30 ns of the input
+ramp.
+
+The Liberty writer checks the result against the tables it writes. At the
+largest input transition and at max_capacitance the slowest transition must
+be at most 1.5 ns (0.2 % is allowed for the longer window of the search run)
+and short of it by no more than the share of one rounding step of load plus
+0.5 %. A tie output never switches after power-up, so TIEHI_X1 and
+TIELO_X1 keep the max_capacitance of the kit's conb_1 (1.9038 pF on HI,
+2.0468 pF on LO).
+
+The values below are those of the committed Liberty files, which
+``signoff run`` compares with a fresh ``make lib`` in every CI run. Set at
+tt and copied to ss, as the first cells had it, INV_X1's limit of 0.112 pF
+gave a rising slew of 1.95 ns at ss (design review R25).
+
+.. list-table:: max_capacitance in pF
    :header-rows: 1
 
    * - Cell
-     - max_capacitance (pF)
-     - Slowest arc
+     - tt_025C_1v80
+     - ss_100C_1v60
    * - INV_X1
-     - 0.112
-     - A to Y rising
+     - 0.111
+     - 0.083
    * - NAND2_X1
-     - 0.115
-     - A to Y rising
+     - 0.110
+     - 0.059
    * - AOI21_X1
      - 0.052
-     - B1 to Y rising, through both pFET stacks
+     - 0.038
+   * - NOR2_X1
+     - 0.053
+     - 0.039
+   * - OAI21_X1
+     - 0.052
+     - 0.038
+   * - AOI22_X1
+     - 0.052
+     - 0.038
+   * - DFF_TG_X1
+     - 0.114
+     - 0.085
+   * - DFF_SP18_X1
+     - 0.112
+     - 0.083
 
 Flip-flops
 ----------

@@ -200,6 +200,26 @@ Cells
      - 4
      - 6.39
      - a21oi_1, 6.39
+   * - NOR2_X1
+     - 3
+     - 4.80
+     - nor2_1, 4.80
+   * - OAI21_X1
+     - 4
+     - 6.39
+     - o21ai_1, 7.99
+   * - AOI22_X1
+     - 5
+     - 7.99
+     - a22oi_1, 9.59
+   * - TIEHI_X1
+     - 2
+     - 3.20
+     - conb_1 (HI and LO), 4.80
+   * - TIELO_X1
+     - 2
+     - 3.20
+     - conb_1 (HI and LO), 4.80
    * - DFF_TG_X1
      - 17
      - 27.17
@@ -220,6 +240,9 @@ Cells
 The areas are the figures ``CELL.area_um2`` that ``signoff run
 signoff/sutrack.toml`` printed in ``.ci/run`` on a clean clone of commit
 cc533a3, for DFF_TG_X1 of commit f2823d2, for DFF_SP18_X1 of commit
-4f3d594, and for FILL_X1 of commit 003c5eb. The counterparts are the SIZE of
+4f3d594, and for FILL_X1 of commit 003c5eb. Those of NOR2_X1, OAI21_X1,
+AOI22_X1, TIEHI_X1 and TIELO_X1 are the same figures from ``signoff run
+--only drc,abutment,lvs,pex,lef,original`` on their first drawings, with
+every other cell of the library in the abutment check. The counterparts are the SIZE of
 each cell in the merged LEF of the sky130hs platform of
 OpenROAD-flow-scripts.

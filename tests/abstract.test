@@ -156,13 +156,13 @@ test abstract-3.1 {every committed abstract reads without a warning on sky130hs}
     lassign [abstractTest::run [abstractTest::techLef hs] {*}[abstractTest::committed]] \
         status output
     list $status [abstractTest::faults $output] [lindex [split $output \n] end]
-} -result {0 {} {lef read: 9 files, 0 failed}}
+} -result {0 {} {lef read: 14 files, 0 failed}}
 
 test abstract-3.2 {every committed abstract reads without a warning on sky130hd} -body {
     lassign [abstractTest::run [abstractTest::techLef hd] {*}[abstractTest::committed]] \
         status output
     list $status [abstractTest::faults $output] [lindex [split $output \n] end]
-} -result {0 {} {lef read: 9 files, 0 failed}}
+} -result {0 {} {lef read: 14 files, 0 failed}}
 
 test abstract-3.3 {the cleaned case passes} -body {
     lassign [abstractTest::runCase clean.lef] status output

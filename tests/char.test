@@ -271,12 +271,102 @@ test char-4.9 {an output 2.1 % of the supply from its rail has not settled} -bod
     char::reduce $values $charTest::rcCell $charTest::corner
 } -returnCodes error -match glob -result {block 0 (fall): output ends at 0.0378 V, not settled*}
 
+# max_capacitance search
+
+# a straight slew line in ns against load in pF, and a probe that records
+# every load it was asked for
+proc charTest::line {intercept slope load} {
+    return [expr {$intercept + $slope * $load}]
+}
+
+proc charTest::lines {table candidate load} {
+    lassign [dict get $table $candidate] intercept slope
+    if {$intercept eq "never"} {
+        return ""
+    }
+    return [charTest::line $intercept $slope $load]
+}
+
+test char-7.1 {the slowest slew is picked in both orders, and a missing one is the slowest} -body {
+    list [char::slowestIndex {0.9 1.2}] [char::slowestIndex {1.2 0.9}] [char::slowestIndex {1.2 "" 1.4}] \
+        [char::slowestIndex {1.0 1.0}]
+} -result {1 0 1 0}
+
+test char-7.2 {a garbled or empty list of slews fails} -body {
+    list [catch {char::slowestIndex {0.9 1.2x}} message] $message \
+        [catch {char::slowestIndex {}} message] $message
+} -result {1 {slew '1.2x' is no number} 1 {no slew to compare}}
+
+test char-7.3 {the bisection finds the load where a straight slew line crosses the limit} -body {
+    set found [char::limitLoad {charTest::line 0.3 12.0} 0.0005 1.0 12 1.5]
+    list [expr {$found <= 0.1}] [expr {$found > 0.1 * 0.997}]
+} -result {1 1}
+
+test char-7.4 {the lower end over the limit, or the upper end within it, fails} -body {
+    list [catch {char::limitLoad {charTest::line 1.6 12.0} 0.0005 1.0 12 1.5} message] $message \
+        [catch {char::limitLoad {charTest::line 0.3 1.0} 0.0005 1.0 12 1.5} message] $message
+} -result {1 {the slew at the least load 0.0005 pF is 1.606 ns, over 1.5 ns}\
+    1 {the slew at the greatest load 1.0 pF stays within 1.5 ns}}
+
+test char-7.5 {a load rounds down to 1 fF, and one at the first load fails} -body {
+    list [char::roundLimit 0.11199] [char::roundLimit 0.112] [char::roundLimit 0.0529] \
+        [char::roundLimit 0.001] [catch {char::roundLimit 0.00099} message] $message \
+        [catch {char::roundLimit 0.1x} message] $message
+} -result {0.111 0.112 0.052 0.001 1 {max_capacitance 0.00099 pF rounds down to 0 pF, no more than the first load}\
+    1 {load '0.1x' is no number}}
+
+test char-7.6 {the transition that is slowest at the probe sets max_capacitance, in both orders} -body {
+    set table {rise {0.3 12.0} fall {0.21 20.0}}
+    list [char::searchLimit {rise fall} [list charTest::lines $table] 1.5] \
+        [char::searchLimit {fall rise} [list charTest::lines $table] 1.5]
+} -result {0.064 0.064}
+
+test char-7.7 {a transition that is faster at the probe but crosses the limit first is searched too} -body {
+    # at the 0.05 pF probe the flat line is slower, but the steep one
+    # reaches 1.5 ns first, at 0.0667 pF against 0.1 pF
+    set table {flat {1.2 3.0} steep {0.5 15.0}}
+    list [char::searchLimit {flat steep} [list charTest::lines $table] 1.5] \
+        [char::searchLimit {steep flat} [list charTest::lines $table] 1.5]
+} -result {0.066 0.066}
+
+test char-7.8 {an output that never reaches its 80 % point at the least load fails the search} -body {
+    char::searchLimit {never} [list charTest::lines {never {never 0}}] 1.5
+} -returnCodes error -result {the slew at the least load 0.0005 pF is not reached, over 1.5 ns}
+
+test char-7.9 {a missing slew is slow only where the output is still short of its 80 % point} -body {
+    list [char::limitSlew {slew "" final 1.2} rise 1.8] \
+        [catch {char::limitSlew {slew "" final 1.79} rise 1.8} message] $message \
+        [char::limitSlew {slew "" final 0.5} fall 1.8] [char::limitSlew {slew 1.2e-9 final 1.8} rise 1.8]
+} -result {{} 1 {no slew of the rise edge, which ends at 1.79 V} {} 1.2}
+
+test char-7.10 {the slowest transition at max_capacitance lies at the limit within its rounding} -body {
+    list [char::checkLimit {1.47 1.49} 1.5 0.1] [char::checkLimit {1.49 1.47} 1.5 0.1] \
+        [catch {char::checkLimit {1.40 1.504} 1.5 0.1} message] $message \
+        [catch {char::checkLimit {1.40 1.45} 1.5 0.1} message] $message
+} -result {1.49 1.49 1 {at max_capacitance 0.1 pF the slowest transition is 1.504 ns, over 1.5 ns}\
+    1 {at max_capacitance 0.1 pF the slowest transition is 1.45 ns, short of 1.5 ns by more than its rounding}}
+
+test char-7.11 {a fixed max_capacitance must be the one the session used} -body {
+    set cell {inputs {A} outputs {Y {function "!A" max_capacitance 0.18}}}
+    list [dict get [char::withLimits $cell {limit:Y 0.18}] outputs Y max_capacitance] \
+        [catch {char::withLimits $cell {limit:Y 0.17}} message] $message \
+        [dict get [char::withLimits {inputs {A} outputs {Y {function "!A"}}} {limit:Y 0.111}] \
+            outputs Y max_capacitance]
+} -result {0.18 1 {the session used max_capacitance 0.17 pF for Y, the cell table gives 0.18 pF} 0.111}
+
+test char-7.12 {the corner slews of a gate's arcs and of a flip-flop} -body {
+    set table {{1 2} {3 4}}
+    list [char::cornerSlews [dict create arcs [list [dict create rise_transition $table \
+            fall_transition {{5 6} {7 8}}]]]] \
+        [char::cornerSlews [dict create rise_transition $table fall_transition {{0 0} {0 9}}]]
+} -result {{4 8} {4 9}}
+
 # result parser
 
 test char-5.1 {the results of a session parse} -body {
     dict size [char::parseResults [charTest::resultText RC_STAGE $charTest::rcCell] \
         RC_STAGE $charTest::rcCell]
-} -result 492
+} -result 493
 
 test char-5.2 {a garbled ngspice value fails} -body {
     set text [charTest::withResult [charTest::resultText RC_STAGE $charTest::rcCell] \

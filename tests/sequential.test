@@ -170,7 +170,7 @@ test sequential-4.5 {a missing flip-flop result fails} -body {
     }
     lappend lines "end FLOP"
     char::parseResults [join $lines \n] FLOP $sequentialTest::flop
-} -returnCodes error -result {no result leakage:0}
+} -returnCodes error -result {no result limit:Q}
 
 test sequential-4.6 {Verilog limits are the middle of the Liberty's tables} -body {
     set figures [char::reduceFlop [sequentialTest::synthetic {

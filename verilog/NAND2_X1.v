@@ -9,8 +9,8 @@ module NAND2_X1 (Y, A, B);
     assign Y = ~(A&B);
 
     specify
-        (A => Y) = (0.072, 0.063);
-        (B => Y) = (0.066, 0.061);
+        (A => Y) = (0.071, 0.063);
+        (B => Y) = (0.065, 0.060);
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,9 @@
+* OAI21_X1
+.subckt OAI21_X1 A1 A2 B1 VGND VNB VPB VPWR Y
+XMNB1 Y B1 net1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMNA1 net1 A1 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMNA2 net1 A2 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMPB1 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.62 l=0.15
+XMPA1 Y A1 net2 VPB sky130_fd_pr__pfet_01v8 w=0.62 l=0.15
+XMPA2 net2 A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.62 l=0.15
+.ends
