@@ -1,6 +1,7 @@
-CELLS := INV_X1 NAND2_X1 AOI21_X1 DFF_TG_X1 DFF_SP18_X1 TAP_X1 FILL_X1
+CELLS := INV_X1 NAND2_X1 AOI21_X1 NOR2_X1 OAI21_X1 AOI22_X1 TIEHI_X1 TIELO_X1 DFF_TG_X1 DFF_SP18_X1 \
+	TAP_X1 FILL_X1
 # longest characterisation sessions first, so that make -j starts them first
-LOGIC_CELLS := DFF_SP18_X1 DFF_TG_X1 AOI21_X1 NAND2_X1 INV_X1
+LOGIC_CELLS := DFF_SP18_X1 DFF_TG_X1 AOI22_X1 AOI21_X1 OAI21_X1 NOR2_X1 NAND2_X1 INV_X1 TIEHI_X1 TIELO_X1
 KIT_CELLS := sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 CONFIG := signoff/sutrack.toml
@@ -23,7 +24,8 @@ define timed
 endef
 
 .PHONY: all views extract lib verilog check-constraints kitref sizing race race-yield sizing-sp18 block \
-	compare commit-views test check-power datasheets check-datasheets vmin vmin-sessions vmin-point test-vmin \
+	compare commit-views test check-power check-energy check-capacitance datasheets check-datasheets vmin \
+	vmin-sessions vmin-point test-vmin \
 	pins signoff second-block second clean
 
 all: views extract lib block
@@ -111,6 +113,8 @@ kitref:
 DESIGN := acc_lfsr
 DESIGN_MK := block/$(DESIGN).mk
 SOURCES :=
+SUTRACK_SOURCES :=
+KIT_SOURCES :=
 TOP :=
 CLOCK_PORT :=
 CLOCK_PERIOD :=
@@ -124,6 +128,7 @@ include $(DESIGN_MK)
 BLOCK := build/block/$(DESIGN)
 DESIGN_ENV = DESIGN=$(DESIGN) TOP='$(TOP)' CLOCK_PORT='$(CLOCK_PORT)' CLOCK_PERIOD='$(CLOCK_PERIOD)' \
 	UTILIZATION='$(UTILIZATION)' TG_MODULES='$(TG_MODULES)' SP18_MODULES='$(SP18_MODULES)'
+ALL_SOURCES = $(SOURCES) $(SUTRACK_SOURCES) $(KIT_SOURCES)
 
 # the kit twins read the dont-use list from their platform's own config.mk
 VARIANTS := mixed sp18 tg
@@ -131,7 +136,7 @@ HS_LIB = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 HD_LIB = $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HS_CONFIG = $(FLOW_HOME)/platforms/sky130hs/config.mk
 HD_CONFIG = $(FLOW_HOME)/platforms/sky130hd/config.mk
-BLOCK_FLOW := $(DESIGN_MK) $(wildcard $(SOURCES)) flow/synth.tcl flow/abc.script flow/pnr.tcl \
+BLOCK_FLOW := $(DESIGN_MK) $(wildcard $(ALL_SOURCES)) flow/synth.tcl flow/abc.script flow/pnr.tcl \
 	flow/block.sdc flow/dontuse.tcl flow/design.tcl flow/finish.tcl
 SUTRACK_VIEWS := lib/sutrack__tt_025C_1v80.lib $(wildcard lef/*.lef)
 
@@ -141,25 +146,27 @@ log_failure = { echo "$(1) failed, last lines of $(2):"; tail -n 20 $(CURDIR)/$(
 # the effective settings, with those given on the command line; the file is
 # rewritten only when they change, so that a changed setting rebuilds the
 # block and an unchanged one does not, and the settings are checked first
-SETTINGS_TEXT = $(strip $(DESIGN_ENV) SOURCES='$(SOURCES)')
+SETTINGS_TEXT = $(strip $(DESIGN_ENV) SOURCES='$(SOURCES)' SUTRACK_SOURCES='$(SUTRACK_SOURCES)' \
+	KIT_SOURCES='$(KIT_SOURCES)')
 ifneq ($(strip $(file <$(BLOCK)/settings.txt)),$(SETTINGS_TEXT))
 $(BLOCK)/settings.txt: settings-changed
 endif
 $(BLOCK)/settings.txt:
-	@$(DESIGN_ENV) SOURCES='$(SOURCES)' tclsh flow/design.tcl
+	@$(DESIGN_ENV) SOURCES='$(ALL_SOURCES)' tclsh flow/design.tcl
 	@mkdir -p $(@D)
 	@printf '%s\n' '$(subst ','\'',$(SETTINGS_TEXT))' > $@
 .PHONY: settings-changed
 settings-changed:
 
 # the variant's own settings are checked before Yosys runs, with the source
-# names as the fragment gives them
+# names as the fragment gives them; a sutrack variant reads SUTRACK_SOURCES
+# after SOURCES, and a kit twin KIT_SOURCES
 define variant
 $(BLOCK)/$(1)/netlist.v: $(BLOCK)/settings.txt $(BLOCK_FLOW) $(2) $(6)
-	@$(DESIGN_ENV) SOURCES='$(SOURCES)' FLOPS=$(4) tclsh flow/design.tcl
+	@$(DESIGN_ENV) SOURCES='$(SOURCES) $(7)' FLOPS=$(4) tclsh flow/design.tcl
 	@mkdir -p $(BLOCK)/$(1)
 	cd $(BLOCK)/$(1) && TMPDIR=/tmp ROOT=$(CURDIR) LIBERTY=$(3) FLOPS=$(4) \
-		$(DESIGN_ENV) SOURCES='$(abspath $(SOURCES))' \
+		$(DESIGN_ENV) SOURCES='$(abspath $(SOURCES) $(7))' \
 		$(if $(6),PLATFORM_CONFIG=$(6)) OUTPUT=$(CURDIR)/$$@ \
 		yosys -q -l synth.log -c $(CURDIR)/flow/synth.tcl > /dev/null \
 		|| $(call log_failure,synthesis,$(BLOCK)/$(1)/synth.log)
@@ -175,9 +182,9 @@ $(BLOCK)/$(1)/clock.txt: $(BLOCK)/$(1)/final.odb flow/clock_report.tcl flow/cloc
 		|| { rm -f clock.txt; $(call log_failure,the clock report,$(BLOCK)/$(1)/clock.log); }
 endef
 SUTRACK_LIB = $(CURDIR)/lib/sutrack__tt_025C_1v80.lib
-$(foreach name,$(VARIANTS),$(eval $(call variant,$(name),$(SUTRACK_VIEWS),$(SUTRACK_LIB),$(name),sutrack)))
-$(eval $(call variant,hs,,$(HS_LIB),kit,hs,$(HS_CONFIG)))
-$(eval $(call variant,hd,,$(HD_LIB),kit,hd,$(HD_CONFIG)))
+$(foreach name,$(VARIANTS),$(eval $(call variant,$(name),$(SUTRACK_VIEWS),$(SUTRACK_LIB),$(name),sutrack,,$(SUTRACK_SOURCES))))
+$(eval $(call variant,hs,,$(HS_LIB),kit,hs,$(HS_CONFIG),$(KIT_SOURCES)))
+$(eval $(call variant,hd,,$(HD_LIB),kit,hd,$(HD_CONFIG),$(KIT_SOURCES)))
 
 # GDS of every sutrack variant from the drawn cells
 define variant_gds
@@ -201,8 +208,15 @@ compare: $(VARIANTS:%=$(BLOCK)/%/clock.txt) $(BLOCK)/hs/clock.txt $(BLOCK)/hd/cl
 
 # datasheets of every logic cell against its nearest kit cell at tt, then
 # the index of all of them
-datasheets: $(EXTRACTED) $(KIT_EXTRACTED) $(KIT_FLOP_EXTRACTED)
+KIT_DATASHEET_CELLS := sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a22oi_1 \
+	sky130_fd_sc_hd__conb_1
+KIT_DATASHEET_EXTRACTED := $(KIT_DATASHEET_CELLS:%=build/extracted/%.spice)
+$(KIT_DATASHEET_EXTRACTED) &: $(KITREF_CONFIG)
+	signoff extract $(KITREF_CONFIG) $(KIT_DATASHEET_CELLS)
+
+datasheets: $(EXTRACTED) $(KIT_EXTRACTED) $(KIT_FLOP_EXTRACTED) $(KIT_DATASHEET_EXTRACTED)
 	tclsh study/energy/gates.tcl -jobs $(CORES) -target $@
+	tclsh study/energy/ties.tcl -jobs $(CORES) -target $@
 	tclsh study/energy/flops.tcl -jobs $(CORES)
 	tclsh study/energy/index.tcl -target $@
 
@@ -210,6 +224,14 @@ datasheets: $(EXTRACTED) $(KIT_EXTRACTED) $(KIT_FLOP_EXTRACTED)
 check-datasheets: build/extracted/INV_X1.spice build/extracted/NAND2_X1.spice \
 		build/extracted/sky130_fd_sc_hd__nand2_1.spice
 	tclsh study/energy/gates.tcl -jobs $(CORES) -check NAND2_X1 -target $@
+
+# every gate edge's energy and every input pin's capacitance of the
+# committed Liberty against the extracted netlists at tt and ss
+check-energy: extract
+	tclsh study/energy/check_energy.tcl -jobs $(CORES)
+
+check-capacitance: extract
+	tclsh study/energy/check_capacitance.tcl -jobs $(CORES)
 
 # the race study cuts M4 of DFF_SP18_X1 to each width by whole fingers
 sizing: extract
@@ -282,6 +304,8 @@ test:
 	$(call timed,constraint tables at every grid point,$(MAKE) --no-print-directory check-constraints)
 	$(call timed,own tests,tclsh tests/all.tcl)
 	$(call timed,gate datasheet against a fresh run,$(MAKE) --no-print-directory check-datasheets)
+	$(call timed,gate energy by edge,$(MAKE) --no-print-directory check-energy)
+	$(call timed,pin capacitance against the datasheet testbench,$(MAKE) --no-print-directory check-capacitance)
 	$(call timed,race sizing,$(MAKE) --no-print-directory race)
 	$(call timed,minimum-supply point,$(MAKE) --no-print-directory vmin-point)
 	$(call timed,pin access,$(MAKE) --no-print-directory pins)

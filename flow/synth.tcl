@@ -25,7 +25,9 @@ foreach cell $dontUse {
     lappend dontUseArgs -dont_use $cell
 }
 
-# generic synthesis
+# generic synthesis; the library's cells are known as black boxes, so that
+# a wrapper may place one by hand
+read_liberty -lib $liberty
 foreach source $sources {
     read_verilog $source
 }
@@ -72,6 +74,17 @@ if {[llength $left] > 0} {
 # the supergate mapper, as ABC's newer one stops on a library without a buffer
 abc -liberty $liberty {*}$dontUseArgs -script [file join $root flow abc.script]
 flatten
+opt_clean -purge
+
+# constants from tie cells, so that no gate input sits on a rail
+if {$flops eq "kit"} {
+    if {![regexp {^(sky130_fd_sc_h[sd])__} [file tail $liberty] -> kit]} {
+        error "no kit library in [file tail $liberty]"
+    }
+    hilomap -singleton -hicell ${kit}__conb_1 HI -locell ${kit}__conb_1 LO
+} else {
+    hilomap -singleton -hicell TIEHI_X1 HI -locell TIELO_X1 LO
+}
 opt_clean -purge
 
 # no generic cell and no cell of the dont-use list in the netlist

@@ -285,6 +285,26 @@ test design-4.4 {sources may be absolute or given with a make variable} -setup {
             netlist.v]]] DFF_TG_X1]
 } -result {0 1 0 4}
 
+test design-4.5 {a sutrack variant reads SUTRACK_SOURCES and a kit twin KIT_SOURCES} -setup {
+    file delete -force [file join $designTest::root build block split]
+} -body {
+    lmap variant {mixed hs} {
+        lassign [designTest::make -n build/block/split/$variant/netlist.v DESIGN=split \
+            DESIGN_MK=tests/cases/design/pair.mk SUTRACK_SOURCES=block/sutrack_cells.v \
+            KIT_SOURCES=block/generic_cells.v] status output
+        regexp {SOURCES='([^']*)'[^\n]*yosys} $output -> sources
+        list $status [lmap path $sources {file tail $path}]
+    }
+} -result {{0 {pair.v sutrack_cells.v}} {0 {pair.v generic_cells.v}}}
+
+test design-4.6 {a missing SUTRACK_SOURCES file stops the build before Yosys} -setup {
+    file delete -force [file join $designTest::root build block nocells]
+} -body {
+    lassign [designTest::make build/block/nocells/mixed/netlist.v DESIGN=nocells \
+        DESIGN_MK=tests/cases/design/pair.mk SUTRACK_SOURCES=block/missing_cells.v] status output
+    list $status [lindex [split $output \n] 0]
+} -result {2 {design nocells: no source file block/missing_cells.v}}
+
 # every variant has a GDS
 
 test design-4.3 {the GDS of every sutrack variant is a target} -setup {

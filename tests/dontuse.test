@@ -28,7 +28,7 @@ proc dontuseTest::synth {name config} {
     cd $directory
     set ::env(ROOT) $root
     set ::env(TOP) acc_lfsr
-    set ::env(SOURCES) [file join $root block acc_lfsr.v]
+    set ::env(SOURCES) [list [file join $root block acc_lfsr.v] [file join $root block generic_cells.v]]
     set ::env(LIBERTY) [file join $platform lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     set ::env(FLOPS) kit
     set ::env(OUTPUT) [file join $directory netlist.v]

@@ -5,3 +5,5 @@ CLOCK_PERIOD := 20
 UTILIZATION := 40
 TG_MODULES := lfsr16
 SP18_MODULES := accumulator16
+SUTRACK_SOURCES := block/sutrack_cells.v
+KIT_SOURCES := block/generic_cells.v

@@ -9,6 +9,11 @@ sutrack is a library of SKY130 standard cells on a 3.33 um row template. It plac
 | INV_X1 | Y = !A |
 | NAND2_X1 | Y = !(A & B) |
 | AOI21_X1 | Y = !((A1 & A2) \| B1) |
+| NOR2_X1 | Y = !(A \| B) |
+| OAI21_X1 | Y = !((A1 \| A2) & B1) |
+| AOI22_X1 | Y = !((A1 & A2) \| (B1 & B2)) |
+| TIEHI_X1 | HI = 1, from a pFET whose gate a diode-connected nFET holds low |
+| TIELO_X1 | LO = 0, from an nFET whose gate a diode-connected pFET holds high |
 | DFF_TG_X1 | Q = D at the rising edge of CLK, transmission-gate master-slave |
 | DFF_SP18_X1 | Q = D at the rising edge of CLK, 18-transistor single-phase static |
 | TAP_X1 | well and substrate tap, ties VPB to VPWR and VNB to VGND |
@@ -20,7 +25,7 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 
 `make` builds the library views under build/: GDS, LEF abstracts, DRC listings, extracted netlists, Liberty at tt_025C_1v80 and ss_100C_1v60, and Verilog models, and then the routed accumulator block.
 
-`make test` builds everything from source, checks every constraint entry of the committed Liberty, runs the project's own tests with `tclsh tests/all.tcl`, compares the committed datasheet of NAND2_X1 with a fresh run of its testbench (`make check-datasheets`) and runs the pin access check, then runs `signoff run signoff/sutrack.toml`, prints signoff/pending, compares OpenSTA's power of one flip-flop with the clock-energy bench that sign-off has just run (`make check-power`), and checks the characteriser against the kit's own Liberty (`make kitref`).
+`make test` builds everything from source, checks every constraint entry of the committed Liberty, runs the project's own tests with `tclsh tests/all.tcl`, compares the committed datasheet of NAND2_X1 with a fresh run of its testbench (`make check-datasheets`), checks the energy of every gate edge and the capacitance of every input pin of the committed Liberty (`make check-energy`, `make check-capacitance`) and runs the pin access check, then runs `signoff run signoff/sutrack.toml`, prints signoff/pending, compares OpenSTA's power of one flip-flop with the clock-energy bench that sign-off has just run (`make check-power`), and checks the characteriser against the kit's own Liberty (`make kitref`).
 
 | target | what it does |
 |---|---|
@@ -30,7 +35,9 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 | `make check-constraints` | every setup, hold and pulse-width entry of both flip-flops in the committed Liberty at tt and ss, simulated on the extracted netlist, run by CI after the Liberty |
 | `make check-power` | OpenSTA's power of DFF_TG_X1, DFF_SP18_X1 and sky130_fd_sc_hd__dfxtp_1 at D duties 0, 1 and 0.5 against the clock_energy bench of the last `signoff run`, run by CI after sign-off |
 | `make kitref` | the characteriser on sky130_fd_sc_hd__inv_1, nand2_1 and a21oi_1, judged by `signoff run signoff/kitref.toml` against the kit's tt Liberty |
-| `make datasheets` | doc/datasheets/CELL.rst for every logic cell against its nearest sky130_fd_sc_hd cell, simulated on the extracted netlists at tt_025C_1v80: the gates by study/energy/gates.tcl, the flip-flops by study/energy/flops.tcl, then the summary in doc/datasheets/index.rst, never run by CI |
+| `make datasheets` | doc/datasheets/CELL.rst for every logic cell against its nearest sky130_fd_sc_hd cell, simulated on the extracted netlists: the gates by study/energy/gates.tcl and the flip-flops by study/energy/flops.tcl at tt_025C_1v80, the tie cells by study/energy/ties.tcl at tt_025C_1v80 and ss_100C_1v60, then the summary in doc/datasheets/index.rst, never run by CI |
+| `make check-energy` | the VPWR energy of every gate edge at input transitions of 0.053 ns and 1.5 ns into four INV_X1 inputs against the rise_power and fall_power of the committed Liberty at tt and ss, within the larger of 10 % and 0.05 fJ, run by CI; an edge listed as `energy:CELL/PIN/EDGE/TRANSITION/CORNER` in signoff/pending is a known miss |
+| `make check-capacitance` | every input pin's capacitance in the committed Liberty against the charge over swing of the datasheet testbench at tt and ss, within 5 %, run by CI |
 | `make check-datasheets` | the testbench of NAND2_X1 and sky130_fd_sc_hd__nand2_1 run again, every figure of doc/datasheets/NAND2_X1.rst within 0.5 % of it or one unit of its last printed digit, run by CI |
 | `make pins` | pin access check of every cell on the template's tracks |
 | `make sizing` | inverter sizing study, the race study of DFF_SP18_X1 and its mismatch yield in study/sizing, report in doc/sizing.rst |
@@ -55,7 +62,7 @@ sutrack is placed and routed in OpenROAD with the technology LEF of the sky130hs
 |---|---|
 | technology LEF | $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef |
 | site | lef/sutrack_site.lef |
-| cells | lef/INV_X1.lef, NAND2_X1.lef, AOI21_X1.lef, DFF_TG_X1.lef, DFF_SP18_X1.lef, TAP_X1.lef and FILL_X1.lef |
+| cells | lef/CELL.lef for every cell of the table above, and lef/TAP_X1.lef and lef/FILL_X1.lef |
 | timing and power | lib/sutrack__tt_025C_1v80.lib |
 
 The rows are made of the site `sutrack`, 0.48 um by 3.33 um, for example with `initialize_floorplan -site sutrack`, and take the track pitches and power grid of the sky130hs platform. No cell ties its own wells, so taps must be placed before the cells with `tapcell -distance 14 -tapcell_master TAP_X1`, which keeps every cell within 15 um of a tap. After routing, gaps are filled with `filler_placement FILL_X1`.
@@ -70,7 +77,7 @@ add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 ```
 
-No dont-use list is needed. The Liberty holds the five logic cells and marks none of them dont_use, and TAP_X1 and FILL_X1 are placed by `tapcell` and `filler_placement` alone. Note that sutrack has no buffer, clock buffer or tie cell yet, so the clock is routed without a tree, no buffering is done, and synthesis must leave no constant. ABC must map with the supergate mapper of flow/abc.script, because its newer mapper stops on a library without a buffer. The flip-flops have no reset, so a design can only have a synchronous reset, which synthesis turns into logic in front of plain D flip-flops (`dfflegalize -cell {$_DFF_P_} 01`).
+No dont-use list is needed. The Liberty holds every logic cell and marks none of them dont_use, and TAP_X1 and FILL_X1 are placed by `tapcell` and `filler_placement` alone. Constants are tied off by TIEHI_X1 and TIELO_X1, which Yosys places with `hilomap -singleton -hicell TIEHI_X1 HI -locell TIELO_X1 LO`. Note that sutrack has no buffer or clock buffer yet, so the clock is routed without a tree and no buffering is done. ABC must map with the supergate mapper of flow/abc.script, because its newer mapper stops on a library without a buffer. The flip-flops have no reset, so a design can only have a synchronous reset, which synthesis turns into logic in front of plain D flip-flops (`dfflegalize -cell {$_DFF_P_} 01`).
 
 ### Building a design with the block flow
 
@@ -84,6 +91,8 @@ CLOCK_PERIOD := 20
 UTILIZATION := 40
 TG_MODULES := lfsr16
 SP18_MODULES := accumulator16
+SUTRACK_SOURCES := block/sutrack_cells.v
+KIT_SOURCES := block/generic_cells.v
 ```
 
 | variable | meaning |
@@ -95,6 +104,8 @@ SP18_MODULES := accumulator16
 | UTILIZATION | cell area over core area of the floorplan in percent, 40 if unset. A very small design needs a low value, because the power grid's met4 and met5 straps need a core of 30 um or more. |
 | TG_MODULES | module names or glob patterns whose flip-flops are DFF_TG_X1 in the variant `mixed` |
 | SP18_MODULES | the same for DFF_SP18_X1. This list is mapped after TG_MODULES, so `SP18_MODULES := *` gives DFF_SP18_X1 to every module that TG_MODULES leaves. |
+| SUTRACK_SOURCES | sources read after SOURCES by the sutrack variants only, for modules that place sutrack cells by hand (block/sutrack_cells.v) |
+| KIT_SOURCES | sources read after SOURCES by the kit twins only, with the behavioural twins of those modules (block/generic_cells.v) |
 
 SOURCES, TOP, CLOCK_PORT and CLOCK_PERIOD must be set, and the variant `mixed` needs at least one module list. The flip-flops are mapped before the hierarchy is flattened, so a module list must name the modules whose own `always` blocks hold the flip-flops. A module list that names only their parent leaves the flip-flops of its submodules unmapped, and synthesis stops with `flip-flops left unmapped`, naming each module that still holds them.
 
@@ -115,7 +126,7 @@ The settings are checked before Yosys runs, and a missing fragment, a missing so
 A routed sutrack variant is judged by `signoff run` with a configuration of its own in signoff/, for example signoff/NAME.toml for the design NAME. It is made from a copy of signoff/sutrack_second.toml, the configuration of the PDM decimator, with two changes:
 
 - `[routed]` names `build/block/NAME/VARIANT/final.odb` and `build/block/NAME/VARIANT/final.gds`.
-- `cells` under `[library]` lists the row cells that the block places. The routed check requires the block to use every listed row cell, so a cell that the design does not place is taken off the list. A `sp18` variant, or a `mixed` design whose module lists give all its flip-flops one type, places only one flip-flop, and the other one must be removed. TAP_X1 and FILL_X1 stay, because the flow always places them.
+- `cells` under `[library]` lists the row cells that the block places. The routed check requires the block to use every listed row cell, so a cell that the design does not place is taken off the list. A `sp18` variant, or a `mixed` design whose module lists give all its flip-flops one type, places only one flip-flop, and the other one must be removed, and a design without a constant places neither TIEHI_X1 nor TIELO_X1. The gates that synthesis picks are listed by Yosys's `stat` at the end of build/block/NAME/VARIANT/synth.log. TAP_X1 and FILL_X1 stay, because the flow always places them.
 
 The include of signoff/sutrack.limits.toml and the `[[corner]]` entries stay as they are. The block is built first, and the check is run from the repository root with `signoff run signoff/NAME.toml --only routed`, because the library's own checks, benches and faults belong to signoff/sutrack.toml. The routed check runs DRC in Magic and KLayout and LVS on the whole block, and its verdict is the last line of the run.
 
