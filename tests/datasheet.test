@@ -10,9 +10,18 @@ namespace eval datasheetTest {
     variable aoiCell {inputs {A1 A2 B1} outputs {Y {function "!((A1&A2)|B1)" max_capacitance 0.05}}}
     variable measured ""
     variable ran 0
+    variable tieCell {inputs {} outputs {HI {function "1"} LO {function "0"}}}
+    variable tieRan 0
+    variable cells {
+        NOR2_X1 {kit nor2_1 inputs {A B} outputs {Y {function "!(A|B)"}}}
+        TIEHI_X1 {kit conb_1 inputs {} outputs {HI {function "1"}}}
+        TIELO_X1 {kit conb_1 inputs {} outputs {LO {function "0"}}}
+        DFF_TG_X1 {kit dfxtp_1 clock CLK inputs {D} outputs {Q {function IQ}} next_state D}
+    }
 }
 source [file join $datasheetTest::root flow files.tcl]
 source [file join $datasheetTest::root char procs.tcl]
+source [file join $datasheetTest::root char liberty.tcl]
 source [file join $datasheetTest::root study sizing raceprocs.tcl]
 source [file join $datasheetTest::root study energy datasheet.tcl]
 
@@ -114,11 +123,11 @@ proc datasheetTest::page {first second} {
 }
 
 # the index of a figure folder, by the script, as its exit status and message
-proc datasheetTest::index {folder} {
+proc datasheetTest::index {folder args} {
     variable root
     variable build
     set status [catch {exec tclsh [file join $root study energy index.tcl] -figures $folder \
-        -page [file join $build index.rst] 2>@1} output]
+        -page [file join $build index.rst] {*}$args 2>@1} output]
     return [list $status [lindex [split $output \n] 0]]
 }
 
@@ -132,6 +141,60 @@ proc datasheetTest::figureFolder {name} {
         file copy $path $folder
     }
     return $folder
+}
+
+# the tie testbench on TIES, without device models, run once
+proc datasheetTest::tieSession {} {
+    variable cases
+    variable build
+    variable corner
+    variable tieCell
+    variable tieRan
+    set folder [file join $build TIES]
+    if {!$tieRan} {
+        set netlist [file join $cases ties.spice]
+        file delete -force $folder
+        spill [file join $folder deck.spice] [datasheet::tieDeck TIES $tieCell $corner $netlist \
+            [char::subcktPorts [slurp $netlist] TIES] ""]
+        race::runAll [list $folder] 1
+        set tieRan 1
+    }
+    return $folder
+}
+
+# the tie session's results with one line replaced, or left out for ""
+proc datasheetTest::tieAltered {name pattern replacement} {
+    variable build
+    set lines [split [slurp [file join [tieSession] result.txt]] \n]
+    set index [lsearch -glob $lines $pattern]
+    if {$index < 0} {
+        error "no line $pattern"
+    }
+    if {$replacement eq ""} {
+        set lines [lreplace $lines $index $index]
+    } else {
+        set lines [lreplace $lines $index $index $replacement]
+    }
+    set folder [file join $build $name]
+    spill [file join $folder result.txt] [join $lines \n]
+    return $folder
+}
+
+proc datasheetTest::tieValues {changes} {
+    return [dict merge {leakage 1e-12 unloaded:HI 0.0 loaded:HI -0.01 unloaded:LO 0.0 loaded:LO 0.01} \
+        $changes]
+}
+
+# a script's exit status and the first line of its output
+proc datasheetTest::script {name args} {
+    variable root
+    set status [catch {exec tclsh [file join $root study energy $name] {*}$args 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+proc datasheetTest::kitLibrary {} {
+    variable cases
+    return [char::readLiberty [slurp [file join $cases kit.lib]]]
 }
 
 # measurements against hand calculations: SWITCH pulls Y up through 100 kohm
@@ -309,7 +372,7 @@ test datasheet-4.5 {a kit figure of zero fails the index} -body {
 
 test datasheet-4.6 {the index of every figure file is written} -body {
     datasheetTest::index [datasheetTest::figureFolder complete]
-} -result {0 {index: wrote build/tests/datasheet/index.rst from 5 figure files}}
+} -result {0 {index: wrote build/tests/datasheet/index.rst from 10 figure files}}
 
 test datasheet-4.7 {a missing figure file fails the index} -body {
     set folder [datasheetTest::figureFolder nosp18]
@@ -361,5 +424,241 @@ test datasheet-5.6 {a changed word fails} -body {
 test datasheet-5.7 {a committed page without a table fails} -body {
     datasheet::compareTables "Title\n\nNo table.\n" [datasheetTest::page 101.6 3.57]
 } -result {{the committed page has no table}}
+
+# tie cells
+
+test datasheet-6.1 {drop at 10 uA through 5 kohm is 50 mV on HI and through 10 kohm 100 mV on LO} -body {
+    set figures [datasheet::tieMeasure TIES $datasheetTest::tieCell [datasheetTest::tieSession] 1.8]
+    list [datasheetTest::near [dict get $figures drop_mv HI] 50.0 0.01] \
+        [datasheetTest::near [dict get $figures drop_mv LO] 100.0 0.01]
+} -result {ok ok}
+
+test datasheet-6.2 {leakage through 1.8 Mohm across 1.8 V is 1 uA} -body {
+    set figures [datasheet::tieMeasure TIES $datasheetTest::tieCell [datasheetTest::tieSession] 1.8]
+    datasheetTest::near [dict get $figures leakage_pa] 1e6 0.01
+} -result ok
+
+test datasheet-6.3 {a missing tie result fails} -body {
+    datasheet::tieMeasure TIES $datasheetTest::tieCell \
+        [datasheetTest::tieAltered tiemissing loaded:LO* ""] 1.8
+} -returnCodes error -match glob -result {*: no result loaded:LO}
+
+test datasheet-6.4 {a garbled tie result fails} -body {
+    datasheet::tieMeasure TIES $datasheetTest::tieCell \
+        [datasheetTest::tieAltered tiegarbled leakage* "leakage 1.0e-6A"] 1.8
+} -returnCodes error -match glob -result {*has no number: leakage 1.0e-6A}
+
+test datasheet-6.5 {tie results cut short, or none, fail} -body {
+    list [catch {datasheet::tieMeasure TIES $datasheetTest::tieCell \
+            [datasheetTest::tieAltered tieshort "end TIES" ""] 1.8} message] \
+        [string match "*results stop before 'end TIES'" $message] \
+        [catch {datasheet::tieMeasure TIES $datasheetTest::tieCell \
+            [file join $datasheetTest::build nowhere] 1.8} message] \
+        [string match "no results in *" $message]
+} -result {1 1 1 1}
+
+test datasheet-6.6 {an unloaded output 2.1 % of the supply off its rail is refused, 1.9 % is not} -body {
+    list [catch {datasheet::tieFigures TIES [datasheetTest::tieValues {unloaded:HI -0.0378}] \
+            $datasheetTest::tieCell 1.8} message] $message \
+        [catch {datasheet::tieFigures TIES [datasheetTest::tieValues {unloaded:LO 0.0378}] \
+            $datasheetTest::tieCell 1.8}] \
+        [catch {datasheet::tieFigures TIES [datasheetTest::tieValues {unloaded:HI -0.0342
+            unloaded:LO 0.0342}] $datasheetTest::tieCell 1.8}]
+} -result {1 {HI of TIES is -0.0378 V from its rail of 1.8 V unloaded} 1 0}
+
+test datasheet-6.7 {an output beyond its rail under load is refused, one at its rail is not} -body {
+    list [catch {datasheet::tieFigures TIES [datasheetTest::tieValues {loaded:HI 0.0001}] \
+            $datasheetTest::tieCell 1.8} message] $message \
+        [catch {datasheet::tieFigures TIES [datasheetTest::tieValues {loaded:LO -0.0001}] \
+            $datasheetTest::tieCell 1.8}] \
+        [dict get [datasheet::tieFigures TIES [datasheetTest::tieValues {loaded:HI 0.0 loaded:LO 0.0}] \
+            $datasheetTest::tieCell 1.8] drop_mv]
+} -result {1 {HI of TIES moves 0.1 mV beyond its rail under load, so the load current has the wrong sense} 1 {HI 0.0 LO 0.0}}
+
+test datasheet-6.8 {the drop is taken from each output's own rail} -body {
+    set figures [datasheet::tieFigures TIES [datasheetTest::tieValues {loaded:HI -0.05 loaded:LO 0.02}] \
+        $datasheetTest::tieCell 1.8]
+    list [format %.1f [dict get $figures drop_mv HI]] [format %.1f [dict get $figures drop_mv LO]]
+} -result {50.0 20.0}
+
+test datasheet-6.9 {an output that ties to no rail has no tie testbench} -body {
+    datasheet::tieDeck TIES {inputs {} outputs {Y {function "!A"}}} $datasheetTest::corner \
+        ties.spice {HI LO VGND VNB VPB VPWR} ""
+} -returnCodes error -result {output Y of TIES is no tie, its function is '!A'}
+
+test datasheet-6.10 {a ratio where both values are above zero, else both values, in both orders} -body {
+    list [datasheet::tieRatio 8.0 0.04 mV] [datasheet::tieRatio 0.04 8.0 mV] \
+        [datasheet::tieRatio 0.002 0 pA] [datasheet::tieRatio 0 0.002 pA] \
+        [datasheet::tieRatio -0.001 0.01 pA] [datasheet::tieRatio 0.01 -0.001 pA]
+} -result {200.00 0.01 {0.002 / 0 pA} {0 / 0.002 pA} {-0.001 / 0.01 pA} {0.01 / -0.001 pA}}
+
+test datasheet-6.11 {a tie page says that it is generated, by what, and names its run at both corners} -body {
+    set corners [list $datasheetTest::corner {name ss_100C_1v60 process ss vdd 1.6 temp 100}]
+    set summary {area_um2 3.1968 leakage_pa:tt_025C_1v80 0.002 drop_mv:tt_025C_1v80 8.0
+        leakage_pa:ss_100C_1v60 0.05 drop_mv:ss_100C_1v60 12.0}
+    set kitSummary {area_um2 3.7536 leakage_pa:tt_025C_1v80 0 drop_mv:tt_025C_1v80 0.04
+        leakage_pa:ss_100C_1v60 0.01 drop_mv:ss_100C_1v60 0.05}
+    set text [datasheet::tiePage TIEHI_X1 KIT [dict get $datasheetTest::cells TIEHI_X1] $corners \
+        $summary $kitSummary "make datasheets" abc1234]
+    list [lindex [split $text \n] 0] [string match "*from ``make datasheets`` at tt_025C_1v80 (tt,\
+        1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C), commit abc1234." \
+        [string trim [regsub -all {\s+} $text " "]]] \
+        [lmap row [lrange [lindex [datasheet::tables $text] 1 1] 1 end] {lindex $row end}]
+} -result {{.. generated by make datasheets (study/energy/ties.tcl), do not edit} 1 {0.85 none 200.00 5.00 240.00}}
+
+test datasheet-6.12 {a tie figure file reads back} -body {
+    set path [file join $datasheetTest::build tieroundtrip TIELO_X1.txt]
+    spill $path [datasheet::tieFigureText TIELO_X1 {area_um2 3.1968 leakage_pa:tt_025C_1v80 1.5e-07
+        drop_mv:tt_025C_1v80 10.0 leakage_pa:ss_100C_1v60 2e-05 drop_mv:ss_100C_1v60 15.0} \
+        {area_um2 3.7536 leakage_pa:tt_025C_1v80 0 drop_mv:tt_025C_1v80 0.05
+        leakage_pa:ss_100C_1v60 0 drop_mv:ss_100C_1v60 0.06}]
+    set values [datasheet::readFigures $path TIELO_X1 [datasheet::tieFigureKeys]]
+    list [dict get $values leakage_pa:tt_025C_1v80] [dict get $values kit_drop_mv:ss_100C_1v60]
+} -result {1.5e-07 0.06}
+
+test datasheet-6.13 {a tie figure file without a corner fails} -body {
+    set path [file join $datasheetTest::build noss TIEHI_X1.txt]
+    set text [slurp [file join $datasheetTest::cases figures TIEHI_X1.txt]]
+    spill $path [string map {"kit_drop_mv:ss_100C_1v60 0.05\n" ""} $text]
+    datasheet::readFigures $path TIEHI_X1 [datasheet::tieFigureKeys]
+} -returnCodes error -match glob -result {*no result kit_drop_mv:ss_100C_1v60}
+
+# gates, ties and kit cells
+
+test datasheet-7.1 {gates and ties of a cell table} -body {
+    list [datasheet::gates $datasheetTest::cells] [datasheet::ties $datasheetTest::cells]
+} -result {NOR2_X1 {TIEHI_X1 TIELO_X1}}
+
+test datasheet-7.2 {a tie cell is refused as a gate, and a gate as a tie} -body {
+    list [catch {datasheet::pick $datasheetTest::cells {NOR2_X1 TIEHI_X1} gate} message] $message \
+        [catch {datasheet::pick $datasheetTest::cells {TIELO_X1 NOR2_X1} tie} message] $message \
+        [catch {datasheet::pick $datasheetTest::cells {DFF_TG_X1} gate} message] $message
+} -result {1 {TIEHI_X1 has no input, so it is no gate; study/energy/ties.tcl writes its datasheet} 1 {NOR2_X1 is no tie of char/cells.tcl} 1 {DFF_TG_X1 is no gate of char/cells.tcl}}
+
+test datasheet-7.3 {the gate script refuses a tie cell} -body {
+    list [datasheetTest::script gates.tcl -check TIELO_X1] \
+        [datasheetTest::script gates.tcl -cells "NOR2_X1 TIEHI_X1"]
+} -result {{1 {gates: TIELO_X1 has no input, so it is no gate; study/energy/ties.tcl writes its datasheet}} {1 {gates: TIEHI_X1 has no input, so it is no gate; study/energy/ties.tcl writes its datasheet}}}
+
+test datasheet-7.4 {the tie script refuses a gate} -body {
+    datasheetTest::script ties.tcl -cells NOR2_X1
+} -result {1 {ties: NOR2_X1 is no tie of char/cells.tcl}}
+
+test datasheet-7.5 {a kit cell that agrees takes the pins and function of the sutrack cell} -body {
+    datasheet::kitCell [datasheetTest::kitLibrary] nokit__nor2_1 NOR2_X1 \
+        [dict get $datasheetTest::cells NOR2_X1]
+} -result {inputs {A B} outputs {Y {function !(A|B)}}}
+
+test datasheet-7.6 {a kit function that differs in one state fails} -body {
+    datasheet::kitCell [datasheetTest::kitLibrary] nokit__nor2_2 NOR2_X1 \
+        [dict get $datasheetTest::cells NOR2_X1]
+} -returnCodes error -result {nokit__nor2_2 computes Y = (!A&!B) | (A&B) in the kit's Liberty, which is 1 at A&B, where Y = !(A|B) of NOR2_X1 is 0}
+
+test datasheet-7.7 {a kit cell with other inputs fails} -body {
+    datasheet::kitCell [datasheetTest::kitLibrary] nokit__nor3_1 NOR2_X1 \
+        [dict get $datasheetTest::cells NOR2_X1]
+} -returnCodes error -result {nokit__nor3_1 has the inputs {A B C} in the kit's Liberty, NOR2_X1 has {A B}}
+
+test datasheet-7.8 {a kit cell missing from the kit's Liberty fails} -body {
+    datasheet::kitCell [datasheetTest::kitLibrary] nokit__nor4_1 NOR2_X1 \
+        [dict get $datasheetTest::cells NOR2_X1]
+} -returnCodes error -result {the kit's Liberty has 0 cells nokit__nor4_1}
+
+test datasheet-7.9 {a tie takes its pin of the kit's tie cell, and a wrong rail fails} -body {
+    list [datasheet::kitCell [datasheetTest::kitLibrary] nokit__conb_1 TIEHI_X1 \
+            [dict get $datasheetTest::cells TIEHI_X1]] \
+        [catch {datasheet::kitCell [datasheetTest::kitLibrary] nokit__conb_1 TIELO_X1 \
+            {inputs {} outputs {LO {function "1"}}}} message] $message \
+        [catch {datasheet::kitCell [datasheetTest::kitLibrary] nokit__conb_1 TIEHI_X1 \
+            {inputs {} outputs {Z {function "1"}}}} message] $message
+} -result {{inputs {} outputs {HI {function 1} LO {function 0}}} 1 {nokit__conb_1 computes LO = 0 in the kit's Liberty, which is 0, where LO = 1 of TIELO_X1 is 1} 1 {nokit__conb_1 has no output Z in the kit's Liberty}}
+
+test datasheet-7.10 {kit cells come from the kitref library where it holds them, else from the Liberty} -body {
+    set kitref {nokit__conb_1 {inputs {} outputs {HI {function "1"}}}}
+    set kits [datasheet::kitCells $datasheetTest::cells $kitref {NOR2_X1 TIEHI_X1} \
+        [file join $datasheetTest::cases kit.lib] nokit__]
+    list [dict get $kits NOR2_X1] [dict get $kits TIEHI_X1]
+} -result {{nokit__nor2_1 {inputs {A B} outputs {Y {function !(A|B)}}}} {nokit__conb_1 {inputs {} outputs {HI {function "1"}}}}}
+
+test datasheet-7.11 {kit cells without a kit Liberty fail} -body {
+    datasheet::kitCells $datasheetTest::cells {} {NOR2_X1} \
+        [file join $datasheetTest::cases nowhere.lib] nokit__
+} -returnCodes error -match glob -result {cannot read */nowhere.lib}
+
+test datasheet-7.12 {a garbled kit Liberty fails} -body {
+    datasheet::kitCells $datasheetTest::cells {} {NOR2_X1} \
+        [file join $datasheetTest::cases garbled.txt] nokit__
+} -returnCodes error -match glob -result {*garbled.txt: line 1 is not Liberty: cell NAND2_X1}
+
+# the index's tie table and kept rows
+
+test datasheet-8.1 {the tie table by hand, ratios and pairs of values} -body {
+    set figures [dict create]
+    foreach name {TIEHI_X1 TIELO_X1} {
+        dict set figures $name [datasheet::readFigures \
+            [file join $datasheetTest::cases figures $name.txt] $name [datasheet::tieFigureKeys]]
+    }
+    set text [datasheet::indexPage {} $figures $datasheetTest::corner "make datasheets" abc1234 \
+        {TIEHI_X1 sky130_fd_sc_hd__conb_1 HI TIELO_X1 sky130_fd_sc_hd__conb_1 LO} \
+        [list $datasheetTest::corner {name ss_100C_1v60 process ss vdd 1.6 temp 100}]]
+    # 3.1968 / 3.7536; TIEHI_X1 0.05 / 0.01, 8 / 0.04, 12 / 0.05; TIELO_X1
+    # 10 / 0.05, 15 / 0.05
+    lrange [lindex [datasheet::tables $text] 1 1] 1 end
+} -result {{TIEHI_X1 {sky130_fd_sc_hd__conb_1, HI} 0.85 {0.002 / 0 pA} 5.00 200.00 240.00} {TIELO_X1 {sky130_fd_sc_hd__conb_1, LO} 0.85 {0 / 0.001 pA} {-0.001 / 0.01 pA} 200.00 300.00}}
+
+test datasheet-8.2 {the index names the run of every row} -body {
+    set earlier [slurp [file join $datasheetTest::cases earlier.rst]]
+    set kept [datasheet::keptRows $earlier {INV_X1 DFF_TG_X1 TIEHI_X1}]
+    lmap name {INV_X1 DFF_TG_X1 TIEHI_X1} {
+        list [dict get $kept $name commit] [lrange [dict get $kept $name row] 2 3]
+    }
+} -result {{{1111111, with uncommitted changes} {0.85 0.80}} {2222222 {1.36 1.00}} {{1111111, with uncommitted changes} {0.85 {1e-06 / 0 pA}}}}
+
+test datasheet-8.3 {a kept row goes into the index unchanged, with its commit} -body {
+    set kept [datasheet::keptRows [slurp [file join $datasheetTest::cases earlier.rst]] {INV_X1 DFF_TG_X1}]
+    set figures [dict create NAND2_X1 [datasheet::readFigures \
+        [file join $datasheetTest::cases figures NAND2_X1.txt] NAND2_X1]]
+    set text [datasheet::indexPage {INV_X1 sky130_fd_sc_hd__inv_1 NAND2_X1 sky130_fd_sc_hd__nand2_1
+        DFF_TG_X1 sky130_fd_sc_hd__dfxtp_1} $figures $datasheetTest::corner "make datasheets" \
+        abc1234 {} {} $kept]
+    list [lmap row [lrange [lindex [datasheet::tables $text] 0 1] 1 end] {lrange $row 0 2}] \
+        [string match "*commit abc1234. The rows of INV_X1 are kept from the index of commit\
+            1111111, with uncommitted changes. The rows of DFF_TG_X1 are kept from the index of\
+            commit 2222222." [string trim [regsub -all {\s+} $text " "]]]
+} -result {{{INV_X1 sky130_fd_sc_hd__inv_1 0.85} {NAND2_X1 sky130_fd_sc_hd__nand2_1 1.28} {DFF_TG_X1 sky130_fd_sc_hd__dfxtp_1 1.36}} 1}
+
+test datasheet-8.4 {a kept row of another kit cell fails} -body {
+    set kept [datasheet::keptRows [slurp [file join $datasheetTest::cases earlier.rst]] {INV_X1}]
+    datasheet::indexPage {INV_X1 sky130_fd_sc_hd__inv_2} {} $datasheetTest::corner \
+        "make datasheets" abc1234 {} {} $kept
+} -returnCodes error -result {INV_X1: the kept row names sky130_fd_sc_hd__inv_1, the cell table sky130_fd_sc_hd__inv_2}
+
+test datasheet-8.5 {a row missing from the earlier index fails} -body {
+    datasheet::keptRows [slurp [file join $datasheetTest::cases earlier.rst]] {NOR2_X1}
+} -returnCodes error -result {the earlier index has 0 rows of NOR2_X1}
+
+test datasheet-8.6 {an earlier index without a run fails} -body {
+    set text [regsub {The figures come from.*} [slurp [file join $datasheetTest::cases earlier.rst]] ""]
+    datasheet::keptRows $text {NAND2_X1}
+} -returnCodes error -result {the earlier index names no run}
+
+test datasheet-8.7 {the index script keeps rows of the page that it replaces} -body {
+    set folder [datasheetTest::figureFolder kept]
+    file delete [file join $folder DFF_TG_X1.txt] [file join $folder INV_X1.txt]
+    file copy -force [file join $datasheetTest::cases earlier.rst] [file join $datasheetTest::build index.rst]
+    datasheetTest::index $folder -keep "INV_X1 DFF_TG_X1"
+} -result {0 {index: wrote build/tests/datasheet/index.rst from 8 figure files and 2 kept rows}}
+
+test datasheet-8.8 {the index script without an earlier page to keep rows from fails} -body {
+    set folder [datasheetTest::figureFolder nokept]
+    file delete -force [file join $datasheetTest::build index.rst]
+    datasheetTest::index $folder -keep INV_X1
+} -match glob -result {1 {index: no earlier index */index.rst to keep rows from}}
+
+test datasheet-8.9 {the index script fails without the figure file of a tie} -body {
+    set folder [datasheetTest::figureFolder notie]
+    file delete [file join $folder TIELO_X1.txt]
+    datasheetTest::index $folder
+} -match glob -result {1 {index: no figure file */TIELO_X1.txt}}
 
 cleanupTests

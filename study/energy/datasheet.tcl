@@ -16,6 +16,151 @@ namespace eval datasheet {
 
     # committed page against a fresh run
     variable tolerance 0.005
+
+    # tie cells: corners and load current in A
+    variable tieCorners {tt_025C_1v80 ss_100C_1v60}
+    variable tieLoad 10e-6
+}
+
+# cells of the table
+
+proc datasheet::inputsOf {cell} {
+    if {![dict exists $cell inputs]} {
+        return {}
+    }
+    return [dict get $cell inputs]
+}
+
+# every cell with an input and no clock
+proc datasheet::gates {cells} {
+    set gates {}
+    dict for {name cell} $cells {
+        if {![dict exists $cell clock] && [llength [inputsOf $cell]] > 0} {
+            lappend gates $name
+        }
+    }
+    return $gates
+}
+
+# every cell without an input or a clock
+proc datasheet::ties {cells} {
+    set ties {}
+    dict for {name cell} $cells {
+        if {![dict exists $cell clock] && [llength [inputsOf $cell]] == 0} {
+            lappend ties $name
+        }
+    }
+    return $ties
+}
+
+# the named cells, each of the kind that the script takes
+proc datasheet::pick {cells names kind} {
+    set kinds [dict create gate [gates $cells] tie [ties $cells]]
+    foreach name $names {
+        if {![dict exists $cells $name]} {
+            error "$name is no cell of char/cells.tcl"
+        }
+        if {$name in [dict get $kinds $kind]} {
+            continue
+        }
+        if {$kind eq "gate" && $name in [dict get $kinds tie]} {
+            error "$name has no input, so it is no gate; study/energy/ties.tcl writes its datasheet"
+        }
+        error "$name is no $kind of char/cells.tcl"
+    }
+    return $names
+}
+
+# the kit cell of the kit's own Liberty, as a cell of the table: it must
+# have the inputs of its sutrack counterpart, and each output of that
+# counterpart with the same function in every input state. The other
+# outputs of the kit cell keep the kit's function.
+proc datasheet::kitCell {library kitName name cell} {
+    set found [char::children $library cell $kitName]
+    if {[llength $found] != 1} {
+        error "the kit's Liberty has [llength $found] cells $kitName"
+    }
+    set inputs {}
+    set outputs [dict create]
+    foreach pin [char::children [lindex $found 0] pin] {
+        set attributes [dict get $pin attributes]
+        if {![dict exists $attributes direction]} {
+            error "$kitName: pin [dict get $pin name] has no direction in the kit's Liberty"
+        }
+        switch -- [dict get $attributes direction] {
+            input {lappend inputs [dict get $pin name]}
+            output {
+                if {![dict exists $attributes function]} {
+                    error "$kitName: output [dict get $pin name] has no function in the kit's Liberty"
+                }
+                dict set outputs [dict get $pin name] [dict get $attributes function]
+            }
+            default {
+                error "$kitName: pin [dict get $pin name] is [dict get $attributes direction]"
+            }
+        }
+    }
+
+    set own [inputsOf $cell]
+    if {[lsort $inputs] ne [lsort $own]} {
+        error "$kitName has the inputs {$inputs} in the kit's Liberty, $name has {$own}"
+    }
+    set kit [dict create inputs $own outputs [dict create]]
+    dict for {output function} $outputs {
+        dict set kit outputs $output [dict create function $function]
+    }
+    dict for {output spec} [dict get $cell outputs] {
+        set function [dict get $spec function]
+        if {![dict exists $outputs $output]} {
+            error "$kitName has no output $output in the kit's Liberty"
+        }
+        set kitFunction [dict get $outputs $output]
+        foreach state [char::states $own] {
+            set value [char::evaluate $function $state]
+            if {[catch {char::evaluate $kitFunction $state} kitValue]} {
+                error "$kitName: $kitValue"
+            }
+            if {$kitValue != $value} {
+                set at [expr {[dict size $state] > 0 ? " at [char::when $state]" : ""}]
+                error "$kitName computes $output = $kitFunction in the kit's Liberty, which is\
+                    $kitValue$at, where $output = $function of $name is $value"
+            }
+        }
+        dict set kit outputs $output [dict create function $function]
+    }
+    return $kit
+}
+
+# the kit cell of each named cell: that of the kitref library where it
+# holds one, else that of the kit's own Liberty, checked against the cell
+proc datasheet::kitCells {cells kitref names libertyPath {prefix sky130_fd_sc_hd__}} {
+    set kits [dict create]
+    set wanted {}
+    foreach name $names {
+        set kitName $prefix[dict get $cells $name kit]
+        if {[dict exists $kitref $kitName]} {
+            dict set kits $name [list $kitName [dict get $kitref $kitName]]
+        } elseif {$kitName ni $wanted} {
+            lappend wanted $kitName
+        }
+    }
+    if {[llength $wanted] == 0} {
+        return $kits
+    }
+
+    if {![file readable $libertyPath]} {
+        error "cannot read $libertyPath"
+    }
+    if {[catch {char::readLiberty [slurp $libertyPath] $wanted} library]} {
+        error "$libertyPath: $library"
+    }
+    foreach name $names {
+        if {![dict exists $kits $name]} {
+            set kitName $prefix[dict get $cells $name kit]
+            dict set kits $name [list $kitName [kitCell $library $kitName $name [dict get $cells $name]]]
+        }
+    }
+    return $kits
 }
 
 # nodes of a subcircuit's ports, with VPWR and VPB on the map's VPWR
@@ -353,13 +498,16 @@ proc datasheet::figureText {name summary kitSummary} {
     return "[join $lines \n]\n"
 }
 
-# a figure file may hold more names than the required ones, each once
-proc datasheet::readFigures {path name} {
+# a figure file may hold more names than the required ones, each once;
+# those of a gate or flip-flop are required unless others are given
+proc datasheet::readFigures {path name {keys ""}} {
     if {![file readable $path]} {
         error "no figure file $path"
     }
     set text [slurp $path]
-    set keys [figureKeys]
+    if {$keys eq ""} {
+        set keys [figureKeys]
+    }
     foreach line [lrange [split [string trimright $text \n] \n] 1 end-1] {
         set words [split [string trim $line]]
         if {[llength $words] == 2 && [lindex $words 0] ni $keys} {
@@ -557,6 +705,248 @@ $run
 }]
 }
 
+# tie cells
+
+proc datasheet::rail {name output spec vdd} {
+    switch -- [dict get $spec function] {
+        1 {return $vdd}
+        0 {return 0.0}
+        default {
+            error "output $output of $name is no tie, its function is '[dict get $spec function]'"
+        }
+    }
+}
+
+proc datasheet::tieKeys {cell} {
+    set keys {leakage}
+    foreach output [dict keys [dict get $cell outputs]] {
+        lappend keys unloaded:$output loaded:$output
+    }
+    return $keys
+}
+
+# deck of a tie cell at one corner: the operating point with every output
+# unloaded, then one with the load current on each output in turn. Each
+# output is given as its offset from its rail, because echo prints six
+# digits, which would leave a drop of microvolts unresolved.
+proc datasheet::tieDeck {name cell corner cellNetlist cellPorts models} {
+    variable tieLoad
+    set vdd [dict get $corner vdd]
+    set cellMap [dict create VPWR vpwr]
+    set parameters [list vdd=$vdd]
+    set sources {}
+    set rails [dict create]
+    dict for {output spec} [dict get $cell outputs] {
+        set node [string tolower $output]
+        dict set cellMap $output $node
+        dict set rails $output [num [rail $name $output $spec $vdd]]
+        lappend parameters load_$node=0
+        if {[rail $name $output $spec $vdd] > 0} {
+            lappend sources "iload$node $node 0 {load_$node}"
+        } else {
+            lappend sources "iload$node vload $node {load_$node}"
+        }
+    }
+
+    set lines [list "* tie testbench of $name at [dict get $corner name],\
+        generated by study/energy/ties.tcl, do not edit"]
+    if {$models ne ""} {
+        lappend lines ".lib \"$models\" [dict get $corner process]"
+    }
+    lappend lines ".include \"$cellNetlist\"" ".temp [dict get $corner temp]" \
+        ".param [join $parameters]" "" "vpwr vpwr 0 {vdd}" "vload vload 0 {vdd}" \
+        "xcell [join [nodes $cellPorts $cellMap]] $name" {*}$sources
+
+    lappend lines "" ".control" "set noaskquit" "echo \"cell $name\" > result.txt" "op" \
+        "let leakage = -i(vpwr)" "echo \"leakage \$&leakage\" >> result.txt"
+    dict for {output rail} $rails {
+        set node [string tolower $output]
+        lappend lines "let unloaded = v($node) - $rail" \
+            "echo \"unloaded:$output \$&unloaded\" >> result.txt"
+    }
+    lappend lines "destroy all"
+    dict for {output rail} $rails {
+        set node [string tolower $output]
+        lappend lines "" "alterparam load_$node = [num $tieLoad]" "reset" "op" \
+            "let loaded = v($node) - $rail" "echo \"loaded:$output \$&loaded\" >> result.txt" \
+            "destroy all" "alterparam load_$node = 0"
+    }
+    lappend lines "" "echo \"end $name\" >> result.txt" quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+# leakage in pA and each output's drop from its rail in mV; an output off
+# its rail when unloaded, or beyond it under load, is refused
+proc datasheet::tieFigures {name values cell vdd} {
+    variable settledShare
+    set figures [dict create leakage_pa [expr {[dict get $values leakage] * 1e12}] drop_mv {}]
+    dict for {output spec} [dict get $cell outputs] {
+        set rail [rail $name $output $spec $vdd]
+        set unloaded [dict get $values unloaded:$output]
+        if {abs($unloaded) > $settledShare * $vdd} {
+            error [format "%s of %s is %.4g V from its rail of %s V unloaded" $output $name \
+                $unloaded $rail]
+        }
+        set offset [dict get $values loaded:$output]
+        set drop [expr {$rail > 0 ? 0.0 - $offset : $offset}]
+        if {$drop < 0} {
+            error [format "%s of %s moves %.4g mV beyond its rail under load, so the load\
+                current has the wrong sense" $output $name [expr {-$drop * 1e3}]]
+        }
+        dict set figures drop_mv $output [expr {$drop * 1e3}]
+    }
+    return $figures
+}
+
+proc datasheet::tieMeasure {name cell folder vdd} {
+    set path [file join $folder result.txt]
+    if {![file readable $path]} {
+        error "no results in $path"
+    }
+    if {[catch {char::parseNamed [slurp $path] $name [tieKeys $cell]} values]} {
+        error "$path: $values"
+    }
+    return [tieFigures $name $values $cell $vdd]
+}
+
+# the figures of a tie cell's output at every corner, by name
+proc datasheet::tieSummary {area figures output} {
+    set summary [dict create area_um2 $area]
+    dict for {cornerName values} $figures {
+        dict set summary leakage_pa:$cornerName [dict get $values leakage_pa]
+        dict set summary drop_mv:$cornerName [dict get $values drop_mv $output]
+    }
+    return $summary
+}
+
+proc datasheet::tieFigureKeys {} {
+    variable tieCorners
+    set keys area_um2
+    foreach cornerName $tieCorners {
+        lappend keys leakage_pa:$cornerName drop_mv:$cornerName
+    }
+    return [concat $keys [lmap key $keys {string cat kit_ $key}]]
+}
+
+proc datasheet::tieFigureText {name summary kitSummary} {
+    set lines [list "cell $name"]
+    foreach key [tieFigureKeys] {
+        if {[string match kit_* $key]} {
+            set value [dict get $kitSummary [string range $key 4 end]]
+        } else {
+            set value [dict get $summary $key]
+        }
+        lappend lines "$key [format %.6g $value]"
+    }
+    lappend lines "end $name"
+    return "[join $lines \n]\n"
+}
+
+# a ratio where both values are above zero, else both values
+proc datasheet::tieRatio {value reference unit} {
+    if {$value > 0 && $reference > 0} {
+        return [format %.2f [expr {$value / $reference}]]
+    }
+    return "[format %.3g $value] / [format %.3g $reference] $unit"
+}
+
+proc datasheet::cornersLine {target corners commit} {
+    set parts [lmap corner $corners {
+        format "%s (%s, %.2f V, %s C)" [dict get $corner name] [dict get $corner process] \
+            [dict get $corner vdd] [dict get $corner temp]
+    }]
+    return "The figures come from ``$target`` at [series $parts], commit $commit."
+}
+
+# words joined by commas and a final "and"
+proc datasheet::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# the page of a tie cell against the pin of the kit cell that ties to the
+# same rail; corners in the order of the figures
+proc datasheet::tiePage {name kitName cell corners summary kitSummary target commit} {
+    variable tieLoad
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set function [dict get $cell outputs $output function]
+    set load [format %.0f [expr {$tieLoad * 1e6}]]
+    if {$function eq "1"} {
+        set rail VPWR
+        set sense "drawn from $output to VGND"
+    } else {
+        set rail VGND
+        set sense "pushed from VPWR into $output"
+    }
+
+    set pins [list [list $output output "$output = ``$function``"] \
+        [list "VPWR, VGND, VPB, VNB" supply "rails and wells"]]
+    set pinTable [listTable Pins {Pin Direction Function} $pins]
+
+    set rows {}
+    set figures [list "Area (um2)" area_um2 %.2f]
+    foreach corner $corners {
+        set cornerName [dict get $corner name]
+        lappend figures "Leakage from VPWR, $cornerName (pA)" leakage_pa:$cornerName %.4g \
+            "Drop of $output at $load uA, $cornerName (mV)" drop_mv:$cornerName %.4g
+    }
+    foreach {label key format} $figures {
+        set value [dict get $summary $key]
+        set reference [dict get $kitSummary $key]
+        set ratio none
+        if {$value > 0 && $reference > 0} {
+            set ratio [ratio $value $reference]
+        }
+        lappend rows [list $label [format $format $value] [format $format $reference] $ratio]
+    }
+    set summaryTable [listTable Summary [list Figure $name "$kitName, $output" Ratio] $rows]
+
+    set underline [string repeat = [string length $name]]
+    set opening [wrap "$name holds $output at $rail ($output = ``$function``). It is compared\
+        with the $output pin of $kitName, the tie cell of the kit, in the same testbench and on\
+        the netlist that ``signoff extract`` writes from each layout."]
+    set ratios [wrap "Each ratio is $name over $kitName. Where either value is zero or below, a\
+        ratio means nothing and none is given."]
+    set bench [wrap "The cell is placed alone, with VPWR and VPB on one source and VGND and VNB\
+        at 0 V, in a session of its own at each corner. The leakage is the current drawn from\
+        VPWR at the DC operating point with every output unloaded. The drop is the distance of\
+        $output from $rail at the DC operating point with $load uA $sense, and a run whose\
+        unloaded output is more than [format %.0f [expr {$datasheet::settledShare * 100}]] % of\
+        the supply from its rail is refused. The leakage of $kitName is that of the whole cell,\
+        and its other output is left unloaded."]
+    set leakage [wrap "Each device of $name has no voltage between its drain and source at this\
+        point, so its leakage on the extracted netlist is near zero, of the order of the\
+        solver's rounding. It is given as the operating point finds it, without a floor."]
+    set run [wrap [cornersLine $target $corners $commit]]
+    return [subst -nobackslashes -nocommands {.. generated by make datasheets (study/energy/ties.tcl), do not edit
+
+$name
+$underline
+
+$opening
+
+$pinTable
+
+Figures
+-------
+
+$ratios
+
+$summaryTable
+
+Testbench
+---------
+
+$bench
+
+$leakage
+
+$run
+}]
+}
+
 # a paragraph in lines of at most width characters
 proc datasheet::wrap {text {width 76}} {
     return [join [wrapLines $text $width] \n]
@@ -656,9 +1046,30 @@ proc datasheet::compareTables {committed fresh} {
 
 # index
 
-proc datasheet::indexPage {cells figures corner target commit} {
+# a row of the index, checked against the table's header and kit cell
+proc datasheet::keptRow {name kitName kept width} {
+    set row [dict get $kept $name row]
+    if {[llength $row] != $width} {
+        error "$name: the kept row has [llength $row] columns, the table $width"
+    }
+    if {[lindex $row 1] ne $kitName} {
+        error "$name: the kept row names [lindex $row 1], the cell table $kitName"
+    }
+    return $row
+}
+
+# cells and ties are lists of name and kit cell, and of name, kit cell and
+# pin; kept holds the row and commit of each cell taken from an earlier
+# index, in place of its figures
+proc datasheet::indexPage {cells figures corner target commit {ties {}} {tieCorners {}} {kept {}}} {
+    set header [list Cell "Kit cell" Area "Input or clock-pin capacitance" Delay Energy \
+        "Power-delay product"]
     set rows {}
     foreach {name kitName} $cells {
+        if {[dict exists $kept $name]} {
+            lappend rows [keptRow $name $kitName $kept [llength $header]]
+            continue
+        }
         set values [dict get $figures $name]
         set row [list $name $kitName]
         foreach key {area_um2 input_cap_ff delay_ps energy_fj pdp_fj} {
@@ -669,10 +1080,66 @@ proc datasheet::indexPage {cells figures corner target commit} {
         }
         lappend rows $row
     }
-    set table [listTable "Ratios, sutrack over kit, tt_025C_1v80" \
-        [list Cell "Kit cell" Area "Input or clock-pin capacitance" Delay Energy \
-            "Power-delay product"] $rows]
-    set run [wrap [runLine $target $corner $commit]]
+    set table [listTable "Ratios, sutrack over kit, tt_025C_1v80" $header $rows]
+
+    # ties
+    set corners [list $corner]
+    foreach extra $tieCorners {
+        if {[dict get $extra name] ni [lmap known $corners {dict get $known name}]} {
+            lappend corners $extra
+        }
+    }
+    set tieTable ""
+    set tieText ""
+    if {[llength $ties] > 0} {
+        set header [list Cell "Kit cell and pin" Area]
+        foreach extra $tieCorners {
+            lappend header "Leakage, [dict get $extra name]"
+        }
+        foreach extra $tieCorners {
+            lappend header "Drop at [format %.0f [expr {$datasheet::tieLoad * 1e6}]] uA,\
+                [dict get $extra name]"
+        }
+        set rows {}
+        foreach {name kitName pin} $ties {
+            if {[dict exists $kept $name]} {
+                lappend rows [keptRow $name "$kitName, $pin" $kept [llength $header]]
+                continue
+            }
+            set values [dict get $figures $name]
+            set row [list $name "$kitName, $pin" \
+                [tieRatio [dict get $values area_um2] [dict get $values kit_area_um2] um2]]
+            foreach {quantity unit} {leakage_pa pA drop_mv mV} {
+                foreach extra $tieCorners {
+                    set key $quantity:[dict get $extra name]
+                    if {![dict exists $values $key] || ![dict exists $values kit_$key]} {
+                        error "$name: no figure $key"
+                    }
+                    lappend row [tieRatio [dict get $values $key] [dict get $values kit_$key] $unit]
+                }
+            }
+            lappend rows $row
+        }
+        set tieTable "\n[listTable "Tie cells, sutrack over kit" $header $rows]\n"
+        set tieText "\n[wrap "A tie cell is compared with the pin of the kit's tie cell that\
+            ties to the same rail. The table gives its area, its leakage from VPWR with the\
+            output unloaded and the drop of its output from the rail at\
+            [format %.0f [expr {$datasheet::tieLoad * 1e6}]] uA of load current as ratios over\
+            the kit's. Where either value is zero or below, a ratio means nothing and the\
+            table gives both values, sutrack first."]\n"
+    }
+
+    # runs
+    set line [expr {[llength $corners] > 1 ? [cornersLine $target $corners $commit]
+        : [runLine $target $corner $commit]}]
+    set groups [dict create]
+    dict for {name item} $kept {
+        dict lappend groups [dict get $item commit] $name
+    }
+    dict for {earlier names} $groups {
+        append line " The rows of [series $names] are kept from the index of commit $earlier."
+    }
+    set run [wrap $line]
     return [subst -nobackslashes -nocommands {.. generated by make datasheets (study/energy/index.tcl), do not edit
 
 Datasheets
@@ -695,7 +1162,46 @@ cycle with D held, and the power-delay product is the mean of Equations 2.2
 and 2.3 of "Energy Consumption Evaluation of Flip-Flops for Dynamic Voltage
 Scaling Systems and Circulating-Temperature Applications", without the
 charge of the clock pin.
-
+$tieTable$tieText
 $run
 }]
+}
+
+# the rows of the named cells in an earlier index, each with the commit of
+# the run that made it
+proc datasheet::keptRows {text names} {
+    set flat [regsub -all {\s+} $text " "]
+    set main ""
+    regexp {The figures come from ``[^`]*`` at .+?, commit ([^.]+)\.} $flat -> main
+    set earlier [dict create]
+    foreach {- list commit} [regexp -all -inline \
+            {The rows of ([^.]+?) are kept from the index of commit ([^.]+)\.} $flat] {
+        foreach name [split [string map {" and " ", "} $list] ,] {
+            dict set earlier [string trim $name] $commit
+        }
+    }
+
+    set kept [dict create]
+    foreach name $names {
+        set found {}
+        foreach table [tables $text] {
+            foreach row [lrange [lindex $table 1] 1 end] {
+                if {[lindex $row 0] eq $name} {
+                    lappend found $row
+                }
+            }
+        }
+        if {[llength $found] != 1} {
+            error "the earlier index has [llength $found] rows of $name"
+        }
+        if {[dict exists $earlier $name]} {
+            set commit [dict get $earlier $name]
+        } elseif {$main ne ""} {
+            set commit $main
+        } else {
+            error "the earlier index names no run"
+        }
+        dict set kept $name [dict create row [lindex $found 0] commit $commit]
+    }
+    return $kept
 }

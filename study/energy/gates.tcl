@@ -8,7 +8,7 @@ source [file join $root char corners.tcl]
 source [file join $root study sizing raceprocs.tcl]
 source [file join $here datasheet.tcl]
 
-set usage {usage: tclsh study/energy/gates.tcl ?-jobs N? ?-target NAME? ?-check CELL?}
+set usage {usage: tclsh study/energy/gates.tcl ?-jobs N? ?-target NAME? ?-check CELL? ?-cells NAMES?}
 
 proc fail {message} {
     puts stderr "gates: $message"
@@ -18,6 +18,7 @@ proc fail {message} {
 set jobs 1
 set target ""
 set check ""
+set chosen ""
 foreach {option value} $argv {
     switch -- $option {
         -jobs {
@@ -28,10 +29,11 @@ foreach {option value} $argv {
         }
         -target {set target $value}
         -check {set check $value}
+        -cells {set chosen $value}
         default {fail $usage}
     }
 }
-if {[llength $argv] % 2} {
+if {[llength $argv] % 2 || ($check ne "" && $chosen ne "")} {
     fail $usage
 }
 
@@ -41,17 +43,14 @@ set vdd [dict get $corner vdd]
 set sutrack [dict get $libraries sutrack cells]
 set kitref [dict get $libraries kitref cells]
 
-set gates {}
-dict for {name cell} $sutrack {
-    if {![dict exists $cell clock]} {
-        lappend gates $name
-    }
-}
+set gates [datasheet::gates $sutrack]
 if {$check ne ""} {
-    if {$check ni $gates} {
-        fail "$check is no gate of char/cells.tcl"
+    set chosen [list $check]
+}
+if {$chosen ne ""} {
+    if {[catch {datasheet::pick $sutrack $chosen gate} gates]} {
+        fail $gates
     }
-    set gates [list $check]
 }
 
 # inputs
@@ -63,6 +62,8 @@ if {[auto_execok ngspice] eq ""} {
 }
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set kitLef [string map [list {$PDK_ROOT} $env(PDK_ROOT)] [dict get $libraries kitref lef]]
+set kitLiberty [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+    sky130_fd_sc_hd__tt_025C_1v80.lib]
 set inverter [file join $root build extracted INV_X1.spice]
 foreach path [list $models $kitLef $inverter] {
     if {![file readable $path]} {
@@ -82,15 +83,18 @@ if {$check eq ""} {
 }
 set benches [file join $output bench]
 
+# kit cells outside the kitref library take the pins and function of their
+# sutrack cell, once the kit's Liberty agrees with them
+if {[catch {datasheet::kitCells $sutrack $kitref $gates $kitLiberty} kits]} {
+    fail $kits
+}
+
 # one session for each cell, in a folder of its own
 set sessions {}
 foreach name $gates {
-    set kitName sky130_fd_sc_hd__[dict get $sutrack $name kit]
-    if {![dict exists $kitref $kitName]} {
-        fail "$kitName is not in the kitref library of char/cells.tcl"
-    }
+    lassign [dict get $kits $name] kitName kitCell
     file delete [file join $output $name.txt]
-    foreach {cellName cell} [list $name [dict get $sutrack $name] $kitName [dict get $kitref $kitName]] {
+    foreach {cellName cell} [list $name [dict get $sutrack $name] $kitName $kitCell] {
         set netlist [file join $root build extracted $cellName.spice]
         if {![file readable $netlist]} {
             fail "no extracted netlist $netlist; make datasheets runs signoff extract first"
@@ -126,13 +130,13 @@ if {$target eq ""} {
 
 set differences {}
 foreach name $gates {
-    set kitName sky130_fd_sc_hd__[dict get $sutrack $name kit]
+    lassign [dict get $kits $name] kitName kitCell
     if {[catch {
         lassign [char::lefSize [slurp [file join $root lef $name.lef]] $name] width height
         lassign [char::lefSize [slurp $kitLef] $kitName] kitWidth kitHeight
         lassign [datasheet::measure $name [dict get $sutrack $name] [file join $benches $name] \
             $vdd [expr {$width * $height}]] figures summary
-        lassign [datasheet::measure $kitName [dict get $kitref $kitName] [file join $benches $kitName] \
+        lassign [datasheet::measure $kitName $kitCell [file join $benches $kitName] \
             $vdd [expr {$kitWidth * $kitHeight}]] kitFigures kitSummary
         set page [datasheet::gatePage $name $kitName [dict get $sutrack $name] $corner $summary \
             $kitSummary $figures $kitFigures $target $commit]

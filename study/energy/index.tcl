@@ -6,7 +6,8 @@ source [file join $root char cells.tcl]
 source [file join $root char corners.tcl]
 source [file join $here datasheet.tcl]
 
-set usage {usage: tclsh study/energy/index.tcl ?-target NAME? ?-figures FOLDER? ?-page PATH?}
+set usage {usage: tclsh study/energy/index.tcl ?-target NAME? ?-figures FOLDER? ?-page PATH?
+    ?-keep NAMES?}
 
 proc fail {message} {
     puts stderr "index: $message"
@@ -16,6 +17,7 @@ proc fail {message} {
 set target ""
 set folder [file join $root build datasheets]
 set page [file join $root doc datasheets index.rst]
+set keep {}
 if {[llength $argv] % 2} {
     fail $usage
 }
@@ -24,6 +26,7 @@ foreach {option value} $argv {
         -target {set target "make $value"}
         -figures {set folder [file normalize $value]}
         -page {set page [file normalize $value]}
+        -keep {set keep $value}
         default {fail $usage}
     }
 }
@@ -31,23 +34,67 @@ if {$target eq ""} {
     set target "tclsh study/energy/index.tcl"
 }
 
+set sutrack [dict get $libraries sutrack cells]
+set tieNames [datasheet::ties $sutrack]
+foreach name $keep {
+    if {![dict exists $sutrack $name]} {
+        fail "$name is no cell of char/cells.tcl"
+    }
+}
+
+# rows kept from the page that this run replaces, each with the commit of its run
+set kept [dict create]
+if {[llength $keep] > 0} {
+    if {![file readable $page]} {
+        fail "no earlier index $page to keep rows from"
+    }
+    if {[catch {datasheet::keptRows [slurp $page] $keep} kept]} {
+        fail "$page: $kept"
+    }
+}
+
 # every logic cell of sutrack, each against its nearest cell of sky130_fd_sc_hd
 set cells {}
+set ties {}
 set figures [dict create]
-dict for {name cell} [dict get $libraries sutrack cells] {
-    lappend cells $name sky130_fd_sc_hd__[dict get $cell kit]
-    if {[catch {datasheet::readFigures [file join $folder $name.txt] $name} values]} {
+set count 0
+dict for {name cell} $sutrack {
+    set kitName sky130_fd_sc_hd__[dict get $cell kit]
+    if {$name in $tieNames} {
+        lappend ties $name $kitName [lindex [dict keys [dict get $cell outputs]] 0]
+        set keys [datasheet::tieFigureKeys]
+    } else {
+        lappend cells $name $kitName
+        set keys ""
+    }
+    if {$name in $keep} {
+        continue
+    }
+    if {[catch {datasheet::readFigures [file join $folder $name.txt] $name $keys} values]} {
         fail $values
     }
     dict set figures $name $values
+    incr count
 }
 
 set cornerName tt_025C_1v80
 set corner [dict merge [dict get $corners $cornerName] [list name $cornerName]]
+set tieCorners {}
+foreach name $datasheet::tieCorners {
+    if {![dict exists $corners $name]} {
+        fail "no corner $name in char/corners.tcl"
+    }
+    lappend tieCorners [dict merge [dict get $corners $name] [list name $name]]
+}
 if {[catch {
-    datasheet::indexPage $cells $figures $corner $target [datasheet::commit $root]
+    datasheet::indexPage $cells $figures $corner $target [datasheet::commit $root] $ties \
+        $tieCorners $kept
 } text]} {
     fail $text
 }
 spill $page $text
-puts "index: wrote [string range $page [string length $root/] end] from [expr {[llength $cells] / 2}] figure files"
+set line "index: wrote [string range $page [string length $root/] end] from $count figure files"
+if {[llength $keep] > 0} {
+    append line " and [llength $keep] kept rows"
+}
+puts $line
