@@ -8,7 +8,7 @@ schematics or kit cells, not on sutrack layouts.
 
 The last column of each table names the test or run in this repository that
 covers a finding, or the release step that will cover it. This release is
-step 5.
+the first half of step 8, the core gates and the tie cells.
 
 .. list-table:: Release steps
    :header-rows: 1
@@ -491,3 +491,59 @@ and R19 to R22 are the reviewer's cases.
        ``make sizing`` at 3ede2a7. None of the 1,000 samples fails, and the
        least margin is -0.215 V (l1 dips below mid-rail and recovers). Its tests in tests/race.test compare the
        statistics with a hand calculation.
+
+Fourth review
+-------------
+
+A fourth review read the plan for the rest of the core, the extra corners
+and the Monte-Carlo step, after a random fault draw in which two faults of
+the Liberty passed ``signoff run``. Rows R23 and R25 belong to the core
+cells and are covered here. R24 and R26 belong to the Monte-Carlo step, and
+R25's clock tree to the release of BUF_X2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23. A whole-cycle energy check cannot see an edge's table
+     - NAND2_X1's pin B into four INV_X1 inputs at tt draws about 31.7 fJ
+       a cycle at a 0.053 ns input and 37.1 fJ at 1.5 ns, of which the fall
+       entry is -0.30 fJ and 1.72 fJ. The fall table scaled by 1.5 moves
+       the cycle by -0.5 % and +2.3 %, and a swap of the rise and fall
+       tables does not move it. signoff judges a pin's rise plus fall
+       energy at one grid point within a factor of 1.35, and the scaled
+       table passed it.
+     - High
+     - ``make check-energy`` compares the VPWR energy of each output edge's
+       window with that edge's table, the rise with the load's C VDD^2
+       added, at input transitions of 0.053 ns and 1.5 ns and at tt and
+       ss, within the larger of 10 % and 0.05 fJ.
+     - ``make check-energy`` in CI (study/energy/check_energy.tcl). In
+       ``tests/energy.test`` copies of the Liberty with NAND2_X1's B fall
+       table times 1.5, its A fall table doubled and its B rise and fall
+       tables swapped each fail, a switched capacitor gives C VDD^2 on the
+       right edge, and the limits are run just inside and just past. The
+       check found NAND2_X1's falling output from A at 1.5 ns at tt 11.7 %
+       over its table, because the inverter load draws more energy at a
+       slow edge than the linear load of the characteriser, and
+       signoff/pending lists it.
+   * - R25. max_capacitance was set at tt and copied to ss
+     - INV_X1 at its tt limit of 0.112 pF gave a rising slew of 1.95 ns at
+       ss, outside the 1.5 ns of every table that describes it.
+     - Medium
+     - Every corner's session searches its own max_capacitance, where the
+       slowest transition with a 1.5 ns input reaches 1.5 ns, and the
+       Liberty writer refuses tables whose slowest transition at that load
+       lies over 1.5 ns or short of it by more than the rounding.
+     - The committed ss Liberty gives INV_X1 0.083 pF against 0.111 pF at
+       tt (doc/characterisation.rst), and ``signoff run`` compares both
+       files with a fresh ``make lib`` in CI. ``tests/char.test`` covers
+       the search on straight slew lines in both orders, a transition that
+       is faster at the probe but reaches the limit first, the rounding
+       just past the first load, and the check of the written tables just
+       over and just short of the limit.
