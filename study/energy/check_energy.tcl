@@ -26,22 +26,10 @@ if {[catch {libcheck::options $argv [libcheck::gates $cells] $corners \
 }
 
 # inputs
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "PDK_ROOT is not set"
+if {[catch {libcheck::inputs $root} found]} {
+    fail $found
 }
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
-}
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-set inverter [file join $root build extracted INV_X1.spice]
-foreach path [list $models $inverter] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
-if {[catch {char::subcktPorts [slurp $inverter] INV_X1} inverterPorts]} {
-    fail "INV_X1: $inverterPorts"
-}
+lassign $found models inverter inverterPorts
 
 # one session for each gate and corner, at the load and window of the
 # Liberty under test

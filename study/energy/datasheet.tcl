@@ -524,6 +524,21 @@ proc datasheet::readFigures {path name {keys ""}} {
 
 # commit of the work tree, marked when it has changes; the pages that make
 # datasheets writes before this one are no change of the tree
+# the benches' sessions on jobs at once; their CPU and wall time, and the
+# commit and target that the pages name
+proc datasheet::runBenches {root sessions jobs target script} {
+    set start [clock milliseconds]
+    set cpu [race::runAll $sessions $jobs]
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    set commit [commit $root]
+    if {$target eq ""} {
+        set target "tclsh $script"
+    } else {
+        set target "make $target"
+    }
+    return [list $cpu $wall $commit $target]
+}
+
 proc datasheet::commit {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
         error "git: $commit"

@@ -113,20 +113,10 @@ foreach name $gates {
     }
 }
 
-set start [clock milliseconds]
-if {[catch {race::runAll $sessions $jobs} cpu]} {
-    fail $cpu
+if {[catch {datasheet::runBenches $root $sessions $jobs $target study/energy/gates.tcl} found]} {
+    fail $found
 }
-set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-
-if {[catch {datasheet::commit $root} commit]} {
-    fail $commit
-}
-if {$target eq ""} {
-    set target "tclsh study/energy/gates.tcl"
-} else {
-    set target "make $target"
-}
+lassign $found cpu wall commit target
 
 set differences {}
 foreach name $gates {

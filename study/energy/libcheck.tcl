@@ -52,6 +52,27 @@ proc libcheck::options {arguments gates corners defaults} {
 }
 
 # the gates of the cell table: every cell without a clock
+# the model library, the extracted INV_X1 of the load and its ports
+proc libcheck::inputs {root} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set inverter [file join $root build extracted INV_X1.spice]
+    foreach path [list $models $inverter] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    if {[catch {char::subcktPorts [slurp $inverter] INV_X1} ports]} {
+        error "INV_X1: $ports"
+    }
+    return [list $models $inverter $ports]
+}
+
 proc libcheck::gates {cells} {
     set gates {}
     dict for {name cell} $cells {

@@ -105,20 +105,10 @@ dict for {cellName cell} $cells {
     }
 }
 
-set start [clock milliseconds]
-if {[catch {race::runAll $sessions $jobs} cpu]} {
-    fail $cpu
+if {[catch {datasheet::runBenches $root $sessions $jobs $target study/energy/ties.tcl} found]} {
+    fail $found
 }
-set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-
-if {[catch {datasheet::commit $root} commit]} {
-    fail $commit
-}
-if {$target eq ""} {
-    set target "tclsh study/energy/ties.tcl"
-} else {
-    set target "make $target"
-}
+lassign $found cpu wall commit target
 
 foreach name $ties {
     lassign [dict get $kits $name] kitName kitCell
