@@ -24,7 +24,7 @@ define timed
 endef
 
 .PHONY: all views extract lib verilog check-constraints kitref sizing race race-yield sizing-sp18 block \
-	compare commit-views test check-power check-energy check-capacitance datasheets check-datasheets vmin \
+	compare commit-views test check-power check-energy check-capacitance check-licon datasheets check-datasheets vmin \
 	vmin-sessions vmin-point test-vmin \
 	pins signoff second-block second clean
 
@@ -309,6 +309,7 @@ test:
 	$(call timed,race sizing,$(MAKE) --no-print-directory race)
 	$(call timed,minimum-supply point,$(MAKE) --no-print-directory vmin-point)
 	$(call timed,pin access,$(MAKE) --no-print-directory pins)
+	$(call timed,poly contact spacing to PSDM,$(MAKE) --no-print-directory check-licon)
 	$(call timed,block mixed and its sky130_fd_sc_hs twin and the second design,$(MAKE) --no-print-directory -j $(CORES) block && $(MAKE) --no-print-directory second-block)
 	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)
 	$(call timed,routed check of the second design,signoff run signoff/sutrack_second.toml --only routed)
@@ -323,6 +324,12 @@ check-power:
 
 pins: views
 	tclsh flow/check_pins.tcl $(LEFS)
+
+# poly contacts against PSDM (licon.9), which neither Magic's rules nor the
+# kit's KLayout deck check; PYTHON_EXE is a Python with the klayout module
+PYTHON_EXE ?= python3
+check-licon: views
+	$(PYTHON_EXE) flow/check_licon.py signoff/pending $(CELLS:%=build/gds/%.gds)
 
 signoff:
 	@signoff run $(CONFIG); status=$$?; \

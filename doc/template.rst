@@ -113,9 +113,12 @@ so a wider nFET is drawn at 0.42 um or more, or as parallel 0.36 um fingers.
 The ratio r comes from the sizing study (``doc/sizing.rst``). Stacked devices
 keep the base width.
 
-In the gates of the first release the nFET diffusion lies at y = 0.29 to 0.65
-and the pFET diffusion at y = 2.36 to 2.98. Gates are vertical poly lines from
-y = 0.16 to 3.11, and poly contacts sit between the two rows.
+In the gates the nFET diffusion lies at y = 0.29 to 0.65 and the pFET
+diffusion at y = 2.36 to 2.98. Gates are vertical poly lines from y = 0.16 to
+3.11, and poly contacts sit between the two rows with their top edge at
+y = 1.55 or lower, 0.11 um clear of the PSDM edge at y = 1.665 (licon.9).
+The kit's KLayout deck does not code that rule, and Magic checks a poly
+contact only against p-diffusion.
 
 Keep-out at the cell sides
 --------------------------

@@ -40,6 +40,7 @@ Every other cell, view and study of the plan is not built yet and is listed in s
 | `make check-capacitance` | every input pin's capacitance in the committed Liberty against the charge over swing of the datasheet testbench at tt and ss, within 5 %, run by CI |
 | `make check-datasheets` | the testbench of NAND2_X1 and sky130_fd_sc_hd__nand2_1 run again, every figure of doc/datasheets/NAND2_X1.rst within 0.5 % of it or one unit of its last printed digit, run by CI |
 | `make pins` | pin access check of every cell on the template's tracks |
+| `make check-licon` | spacing of every poly contact to PSDM (licon.9, 0.11 um) in the GDS of every cell, which neither Magic's rules nor the kit's KLayout deck check; a cell listed as `drc:licon.9:CELL` in signoff/pending is a known miss; needs PYTHON_EXE with the klayout module, run by CI |
 | `make sizing` | inverter sizing study, the race study of DFF_SP18_X1 and its mismatch yield in study/sizing, report in doc/sizing.rst |
 | `make race` | the race cases of DFF_SP18_X1 on its extracted layout and its capture at 1.2 V and 1.0 V, run by CI |
 | `make race-yield` | the rising-edge race of DFF_SP18_X1 in 1,000 mismatch samples, every sample in doc/sp18_race_yield.txt |
@@ -139,6 +140,7 @@ The machine's `signoff` command is the project's sign-off and a tool that the pr
 | tool | source |
 |---|---|
 | magic, netgen, ngspice, yosys, openroad, sta, klayout | the machine image, on PATH |
+| Python with the klayout module, for `make check-licon` | the machine image, named by PYTHON_EXE |
 | SKY130 PDK sky130A | under $PDK_ROOT |
 | sky130hs and sky130hd platforms (technology LEF, kit views, flow settings, dont-use lists) | OpenROAD-flow-scripts under $FLOW_HOME |
 | signoff | the machine's sign-off command, on PATH |
