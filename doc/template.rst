@@ -115,10 +115,12 @@ keep the base width.
 
 In the gates the nFET diffusion lies at y = 0.29 to 0.65 and the pFET
 diffusion at y = 2.36 to 2.98. Gates are vertical poly lines from y = 0.16 to
-3.11, and poly contacts sit between the two rows with their top edge at
-y = 1.55 or lower, 0.11 um clear of the PSDM edge at y = 1.665 (licon.9).
-The kit's KLayout deck does not code that rule, and Magic checks a poly
-contact only against p-diffusion.
+3.11, and poly contacts sit between the two rows. A poly contact must keep
+its top edge at y = 1.555 or lower, 0.11 um clear of the PSDM edge at
+y = 1.665 (licon.9). The kit's KLayout deck does not code that rule, and
+Magic checks a poly contact only against p-diffusion, so ``make
+check-licon`` checks it. OAI21_X1, DFF_TG_X1 and DFF_SP18_X1 break it and
+are listed in signoff/pending.
 
 Keep-out at the cell sides
 --------------------------
